@@ -1,0 +1,204 @@
+Design review
+=============
+
+The plan for the library and its first integrator was read, together with the
+requirements and the locked specification, by reviewers who had no part in
+writing the plan. They worked by reading, hand calculation and short ngspice
+runs of single devices and simple models. Nothing was extracted, so you should
+treat every number below as an estimate until the benches confirm it. The plan
+was changed as each fix says. Two further cases, R17 and R18, were found later
+by reading the plan and the specification, without simulation.
+
+Only the layout primitives (mirror, common-centroid pair and guard ring) are
+built so far. For every other part the table names the specification row or
+the planned test that will cover the finding, and marks it not built yet. A row
+is named by configuration, check and row, so ``integrator1:spec:phase_margin``
+is the phase_margin row of the integrator1 configuration.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - R1
+     - The tail PMOS of an off unit leaks through the input pair, which stays
+       on, into gates held at VSS. At ff and 1.32 V this gave 1.3 to 2.8 uA
+       for the array, above the specification's 1 uA off-current limit.
+     - serious
+     - Every PMOS that is off with VDDA on its source has L of 1 um or more,
+       or an off device in series. The off-current budget at ff and 1.32 V
+       closes near 0.4 uA.
+     - ``integrator1:spec:array_off_current`` at ff and 1.32 V, with VOUT and
+       VG held at their levels in use. Not built yet.
+   * - R2
+     - With one unit on, the 30 off units still load VOUT with 0.45 to
+       0.8 pF. At a gm2 of 0.45 mS the margin drops to 46 to 53 degrees,
+       below the specification's 55 degree phase-margin limit.
+     - serious
+     - The second-stage gm is raised to 0.7 to 0.9 mS for that load at ff
+       with low C. The nulling resistor is res_high_po with a small series
+       switch, because a transmission gate moves from 85 kOhm to 3.5 kOhm
+       over the corners.
+     - ``integrator1:spec:phase_margin`` at every unit count from 1 to 31,
+       with the off units in place. Not built yet.
+   * - R3
+     - Off capacitor bits tied to VCM hang 7.7 pF (tt) to 9.8 pF (ss)
+       between VOUT and VCM at the UMTS code. With one unit on, the block's
+       margin falls to about 26 degrees.
+     - serious
+     - The top node of an off bit is switched to VOUT, so the bit is shorted
+       and loads nothing.
+     - A planned block-level phase-margin check at the lowest codes and unit
+       counts, at ss and ff. Not built yet.
+   * - R4
+     - At ss the Miller capacitor is 13.4 percent high and the generator's gm
+       falls with the 13.8 percent higher R, which brings a 45 MHz design to
+       about 35 MHz. With VCM at mid-supply the tail also keeps only 0.11 V
+       and loses half its current.
+     - serious
+     - The design aims at gm1/Cc near 55 MHz at nominal R and C, with VCM near
+       0.4 V and a long, wide tail. Until the generator exists, the
+       testbenches feed IBIAS scaled as 1/R^2 for the corner.
+     - ``integrator1:spec:gbw`` at ss and 1.08 V, against the specification's
+       40 MHz limit. Not built yet.
+   * - R5
+     - A 1 um CMOS capacitor switch at VG = 0.54 V measured 178 kOhm at ss and
+       1.08 V. At the UMTS code its time constant reaches 57 percent of the
+       clock period and puts a pole at 115 MHz inside the loop.
+     - serious
+     - VCM near 0.4 V gives the NMOS about 0.68 V of drive, about 18 kOhm for
+       1 um at ss. The switches are not widened, because that would put 5 pF
+       on VG and halve the feedback factor.
+     - A planned check of the switch time constant and the feedback factor
+       against the clock period at ss and 1.08 V. Not built yet.
+   * - R6
+     - A metal 4 lead over the VOUT metal 3 adds about 0.17 fF per um. A
+       centred LSB 36 to 45 um from its switch gains 7 to 8.6 percent, beyond
+       the specification's 2 percent ratio limit.
+     - serious
+     - Every unit cell carries the same top-plate stub, and wiring per bit
+       follows its unit count. The small bits sit beside their switches, no
+       lead crosses VOUT metal, and the weight is measured as the
+       transcapacitance from VOUT to VG.
+     - ``prims:spec:cap_array_ratio`` and ``integrator1:spec:cap_ratio``.
+       Not built yet.
+   * - R7
+     - Only the VBP pass switch lies in series with a wake path, and a
+       minimum-width switch has no drawable quarter. The quarter-width fault
+       would stop on a model error, which is not a catch.
+     - serious
+     - Every power-down switch has four or more fingers of 0.42 um or wider,
+       and the patch removes three of the four. Switches are sized from
+       on-resistance, charge kick and off current. If the quarter-width copy
+       still meets wake, it stays a listed miss with both times.
+     - The quarter-width fault entry on ``integrator1:spec:wake``. Not built
+       yet.
+   * - R8
+     - When all 31 units wake they dump 0.5 to 2.2 pC on VBP, which would
+       take 100 to 440 pF to hold within 5 mV. A lossy-integrator testbench
+       with R_f = R_int1 at the GSM code alone needs about 226 ns to settle.
+     - serious
+     - VBP is driven from a low-impedance buffer, and the wake budget is kept
+       term by term for 1, 8 and 31 units. The wake time is read against a
+       twin run with the array always on.
+     - ``integrator1:spec:wake`` at 1, 8 and 31 units. Not built yet.
+   * - R9
+     - The loop bench is 279 runs, the other rows about 150 and the faults
+       about 315 more. At 9 to 16 s per loop run and about 88 s per wake
+       transient this comes to about 200 CPU minutes, far beyond 60 minutes
+       on two cores.
+     - serious
+     - The CI budget is kept in CPU minutes from runs on the first extracted
+       array. Runs are kept short without dropping a point (a committed
+       .nodeset, about 30 AC points, step-bounded transients).
+     - A whole CI run timed on two cores before each bench is added. Not
+       built yet.
+   * - R10
+     - VBP is referenced to VDDB while the unit sources sit on VDDA. A 7 mV
+       drop on VDDA with 31 units on costs about 8 percent of the unit
+       current.
+     - minor
+     - VDDA and VDDB are joined in use and kept apart only for the leak
+       bench. The VBP reservoir returns to VDDA.
+     - LVS of ``integrator1`` holds the reservoir on VDDA. Not built yet.
+   * - R11
+     - A delta of 0.2 is narrower than the kit's R x C spread. At ff the GSM
+       mode would need code 129, where 127 is the largest.
+     - minor
+     - Delta is 0.30 or more, because the spread runs from -26 to +30
+       percent.
+     - ``tests/test_sizing.py`` checks that the code range covers both modes
+       at ss and ff. Not built yet.
+   * - R12
+     - With UMTS in place of WLAN, equation (17) of "A Design Methodology for
+       Fully Reconfigurable Delta-Sigma Data Converters" asks for only 3 or
+       4 bits, not 5.
+     - minor
+     - The specification fixes 5 bits. Each mode's unit count comes from its
+       Gm divided by the unit's gm.
+     - ``tests/test_sizing.py`` holds N_ctr at 5 or fewer. Not built yet.
+   * - R13
+     - With the Miller capacitor shorted, the loop gain never crosses 0 dB.
+       The run would be voided by a failed measurement, which counts as a
+       crash and not as a catch.
+     - minor
+     - The loop bench prints a failing phase margin with its reason when
+       there is no crossing. The same patch has its own entry on the DC
+       gain row, where the gain falls below 0 dB.
+     - The shorted-Miller fault entries on lvs,
+       ``integrator1:spec:dc_gain`` and ``integrator1:spec:phase_margin``.
+       Not built yet.
+   * - R14
+     - In a ratio testbench with units on, code 0 has no feedback. The output
+       rails and C(0) reads about 27 fF.
+     - minor
+     - The weights are measured with every unit off, VOUT driven and VG held
+       by sources.
+     - ``integrator1:spec:cap_ratio``. Not built yet.
+   * - R15
+     - The pole scan's optimum lies on the 0.9 radius ceiling. A float grid
+       that misses 0.9 exactly returns another NTF, and the optimum raises
+       H_inf to about 1.73 for the GSM loop.
+     - minor
+     - The radius grid is built from integers. OL is measured on the
+       optimised NTF before equation (6) of the same paper.
+     - ``tests/test_sizing.py``, with a case whose optimum lies on the
+       ceiling. Not built yet.
+   * - R16
+     - The UMTS dynamic range was left open. Above 75 dB, UMTS rather than
+       GSM would set R_int1.
+     - minor
+     - The UMTS dynamic range is 70 dB, with its reason written. The code
+       takes R_int1 from the mode with the largest DR x BW.
+     - ``tests/test_sizing.py``, with the modes given in both orders. Not
+       built yet.
+   * - R17
+     - With no DC path from VOUT to VG, a 0.1 V step clips the twin (RC of
+       49 ns at the GSM code) within 0.2 us, so a slow array that reaches the
+       same rail before 500 ns passes. A small step fails a good array
+       instead, because 20 mV left on VOUT decays over about 15 us.
+     - serious
+     - Both wake runs close a DC path with the same bench resistor of about
+       R_int1 from VOUT to VG. The input step keeps the always-on twin in its
+       linear swing, and the run fails if the twin clips or has not settled.
+     - ``integrator1:spec:wake`` at 1, 8 and 31 units, with the twin check.
+       Not built yet.
+   * - R18
+     - The loop bench feeds a calculated 1/R^2 current and never changes to
+       the real generator. At ss the planned 42.7 MHz is only 7 percent above
+       the limit, so a generator with 10 percent less gm at 1.08 V leaves
+       38 MHz while the gbw row still passes.
+     - serious
+     - Once the bias generator is built, the loop bench drives VBP from the
+       extracted generator and buffer at every corner and supply. The
+       calculated 1/R^2 current is kept only as a comparison.
+     - ``integrator1:spec:gbw``, ``integrator1:spec:dc_gain`` and
+       ``integrator1:spec:phase_margin`` on the generator-fed bench. Not
+       built yet.

@@ -1,0 +1,74 @@
+"""Subcircuits and the SPICE writer"""
+
+import dataclasses
+import re
+
+from .tech import DesignError, device
+
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+
+
+@dataclasses.dataclass(frozen=True)
+class Mos:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: int
+    l: int
+    m: int = 1
+
+    def __post_init__(self):
+        spec = device(self.kind)
+        if self.w < spec.min_w:
+            raise DesignError(f"{self.name}: W = {self.w / 1000:g} um is under {spec.min_w / 1000:g} um")
+        if not spec.min_l <= self.l <= spec.max_l:
+            raise DesignError(f"{self.name}: L = {self.l / 1000:g} um is outside "
+                              f"{spec.min_l / 1000:g} to {spec.max_l / 1000:g} um")
+        if self.m < 1:
+            raise DesignError(f"{self.name}: m = {self.m} must be 1 or more")
+
+    @property
+    def nets(self):
+        return (self.drain, self.gate, self.source, self.body)
+
+    @property
+    def shorted(self):
+        return len(set(self.nets)) == 1
+
+    def spice(self):
+        model = device(self.kind).model
+        return (f"X{self.name} {' '.join(self.nets)} {model} "
+                f"W={self.w / 1000:g} L={self.l / 1000:g} m={self.m}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: tuple
+    devices: tuple
+
+    def __post_init__(self):
+        for name in (self.name, *self.ports):
+            if not NAME.match(name):
+                raise DesignError(f"{name!r} is not a usable SPICE name")
+        if len(set(self.ports)) != len(self.ports):
+            raise DesignError(f"{self.name}: repeated port in {self.ports}")
+        names = [item.name for item in self.devices]
+        if len(set(names)) != len(names):
+            raise DesignError(f"{self.name}: repeated device name")
+        used = {net for item in self.devices for net in item.nets}
+        unused = [port for port in self.ports if port not in used]
+        if self.devices and unused:
+            raise DesignError(f"{self.name}: ports {unused} reach no device")
+
+    def nets(self):
+        return sorted({net for item in self.devices for net in item.nets})
+
+    def spice(self):
+        lines = [f"* {self.name}, written by tidal_prims", f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [item.spice() for item in self.devices]
+        lines += [".ends", ""]
+        return "\n".join(lines)

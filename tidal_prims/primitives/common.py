@@ -1,0 +1,59 @@
+"""Checks and finishing steps shared by the primitives"""
+
+from ..layout import Box, tap_ring
+from ..tech import KIT, DesignError, check_kit, device, to_nm
+
+TRACK_WIDTH = 500
+TRACK_SPACE = 300
+TRACK_START_UP = 400
+TRACK_START_DOWN = 600
+RING_CLEARANCE = 300
+RING_TO_DIFFUSION = 700
+
+
+def sizes(owner, kind, w, l, kit):
+    """Check the device and its finger sizes, and return them in nm."""
+    check_kit(kit)
+    spec = device(kind)
+    w_nm, l_nm = to_nm(w, f"{owner}: W"), to_nm(l, f"{owner}: L")
+    if w_nm < spec.min_w:
+        raise DesignError(f"{owner}: W = {w} um is under the {spec.min_w / 1000:g} um minimum of {kind}")
+    if not spec.min_l <= l_nm <= spec.max_l:
+        raise DesignError(f"{owner}: L = {l} um is outside {spec.min_l / 1000:g} to {spec.max_l / 1000:g} um")
+    return spec, w_nm, l_nm
+
+
+def count(owner, what, value, least=1):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise DesignError(f"{owner}: {what} must be a whole number of {least} or more, not {value!r}")
+    return value
+
+
+def rail_of(polarity):
+    return "VSS" if polarity == "n" else "VDD"
+
+
+def enclose(canvas, polarity, diffusion, placed, rail, ports):
+    """Put the body's tap ring round the devices of one polarity and everything drawn, tie the rail tracks to it, and label the ports."""
+    content = canvas.bbox().grown(RING_CLEARANCE).union(diffusion.grown(RING_TO_DIFFUSION))
+    inner = Box(*(value - value % 5 for value in (content.x1, content.y1)),
+                *(value + (-value) % 5 for value in (content.x2, content.y2)))
+    outer = tap_ring(canvas, "p" if polarity == "n" else "n", inner)
+    middle = (outer.x1 + inner.x1) // 2, (outer.x2 + inner.x2) // 2
+    for track in placed:
+        if track.net != rail:
+            continue
+        y = track.box.center[1]
+        y -= y % 5
+        canvas.rect("met2", Box(outer.x1, track.box.y1, outer.x2, track.box.y2))
+        for x in middle:
+            canvas.via(x - x % 5, y, "met1", "met2")
+
+    labelled = set()
+    for track in placed:
+        if track.net in ports and track.net not in labelled:
+            canvas.pin(track.net, "met2", track.box)
+            labelled.add(track.net)
+    missing = [port for port in ports if port not in labelled]
+    if missing:
+        raise DesignError(f"{canvas.name}: ports {missing} have no track to label")

@@ -1,0 +1,39 @@
+"""Guard ring"""
+
+import dataclasses
+
+from ..circuit import Subcircuit
+from ..layout import Box, Canvas, TAP_RING_WIDTH, tap_ring
+from ..tech import KIT, DesignError, check_kit, to_nm
+
+
+@dataclasses.dataclass(frozen=True)
+class GuardRing:
+    """A closed tap ring round a box: p-tap in the substrate, or n-tap in an n-well."""
+    name: str
+    polarity: str
+    width: float
+    height: float
+    ring: float = TAP_RING_WIDTH / 1000
+    kit: str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        if self.polarity not in ("n", "p"):
+            raise DesignError(f"{self.name}: polarity must be 'p' (p-tap) or 'n' (n-tap), not {self.polarity!r}")
+        for what in ("width", "height", "ring"):
+            to_nm(getattr(self, what), f"{self.name}: {what}")
+
+    @property
+    def body(self):
+        return "VDD" if self.polarity == "n" else "VSS"
+
+    def circuit(self):
+        return Subcircuit(self.name, (self.body,), ())
+
+    def layout(self):
+        canvas = Canvas(self.name)
+        inner = Box(0, 0, to_nm(self.width, "width"), to_nm(self.height, "height"))
+        outer = tap_ring(canvas, self.polarity, inner, to_nm(self.ring, "ring"))
+        canvas.pin(self.body, "met1", Box(outer.x1, outer.y1, outer.x2, inner.y1))
+        return canvas.normalised()

@@ -1,0 +1,160 @@
+"""SKY130 layers, rules and devices"""
+
+import dataclasses
+
+KIT = "sky130A"
+DBU_UM = 0.001
+GRID = 5
+
+
+class DesignError(ValueError):
+    """A description that can't be drawn or netlisted."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Layer:
+    name: str
+    gds: int
+    datatype: int
+    lef: str = ""
+
+
+LAYERS = {layer.name: layer for layer in (
+    Layer("nwell", 64, 20),
+    Layer("diff", 65, 20),
+    Layer("tap", 65, 44),
+    Layer("poly", 66, 20),
+    Layer("licon", 66, 44),
+    Layer("npc", 95, 20),
+    Layer("nsdm", 93, 44),
+    Layer("psdm", 94, 20),
+    Layer("lvtn", 125, 44),
+    Layer("li", 67, 20, "li1"),
+    Layer("mcon", 67, 44),
+    Layer("met1", 68, 20, "met1"),
+    Layer("via1", 68, 44),
+    Layer("met2", 69, 20, "met2"),
+    Layer("via2", 69, 44),
+    Layer("met3", 70, 20, "met3"),
+    Layer("via3", 70, 44),
+    Layer("met4", 71, 20, "met4"),
+    Layer("boundary", 235, 4),
+)}
+
+# Pin shapes and labels go on these datatypes of the metal's own layer number
+PIN_DATATYPE = 16
+LABEL_DATATYPE = 5
+
+# Design rules in nm, keyed by the kit's rule name
+RULES = {
+    "difftap.1": 150,      # diff and tap width
+    "difftap.2": 420,      # transistor width
+    "difftap.3": 270,      # diff and tap spacing
+    "difftap.8": 180,      # nwell enclosure of p diffusion
+    "difftap.9": 340,      # n diffusion to nwell spacing
+    "difftap.10": 180,     # nwell enclosure of n tap
+    "nwell.1": 840,
+    "nwell.2a": 1270,
+    "poly.1a": 150,
+    "poly.1b": 350,        # LVT gate length
+    "poly.2": 210,
+    "poly.4": 75,          # poly to diffusion
+    "poly.7": 250,         # diffusion beyond gate
+    "poly.8": 130,         # poly endcap
+    "licon.1": 170,
+    "licon.2": 170,
+    "licon.5a": 40,
+    "licon.5c": 60,
+    "licon.7": 120,        # tap beyond its contact, one direction
+    "licon.8": 50,         # poly enclosure of contact
+    "licon.8a": 80,
+    "licon.11": 55,        # diffusion contact to gate
+    "licon.14": 190,       # poly contact to diffusion
+    "licon.15": 100,       # npc enclosure of poly contact
+    "npc.1": 270,
+    "nsd.1": 380,          # implant width and spacing
+    "nsd.5a": 125,         # implant enclosure of diffusion
+    "lvtn.1a": 380,
+    "lvtn.4b": 180,        # lvtn enclosure of gate
+    "li.1": 170,
+    "li.3": 170,
+    "li.5": 80,
+    "li.6": 56100,         # area, nm^2
+    "ct.1": 170,
+    "ct.2": 190,
+    "m1.1": 140,
+    "m1.2": 140,
+    "m1.4": 30,
+    "m1.5": 60,
+    "m1.6": 83000,         # area, nm^2
+    "via.1a": 150,
+    "via.2": 170,
+    "via.4a": 55,
+    "via.5a": 85,
+    "m2.1": 140,
+    "m2.2": 140,
+    "m2.4": 55,
+    "m2.5": 85,
+    "m2.6": 67600,         # area, nm^2
+    "via2.1a": 200,
+    "via2.2": 200,
+    "via2.4": 40,
+    "via2.4a": 85,
+    "m3.1": 300,
+    "m3.2": 300,
+    "via2.5": 65,
+    "via3.1": 200,
+    "via3.2": 200,
+    "via3.4": 60,
+    "via3.5": 90,
+    "m4.1": 300,
+    "m4.2": 300,
+    "m4.3": 65,
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    polarity: str
+    min_w: int
+    min_l: int
+    max_l: int
+
+
+DEVICES = {device.name: device for device in (
+    Device("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "n", 420, 350, 8000),
+    Device("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p", 420, 350, 8000),
+)}
+
+
+def check_kit(name):
+    if name != KIT:
+        raise DesignError(f"unknown process kit {name!r}: only {KIT} is supported")
+
+
+def device(name):
+    if name not in DEVICES:
+        raise DesignError(f"unknown device type {name!r}: use one of {', '.join(DEVICES)}")
+    return DEVICES[name]
+
+
+def to_nm(value_um, what):
+    """Convert a size in um to integer nm on the manufacturing grid."""
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise DesignError(f"{what} must be a number of um, not {value_um!r}")
+    nm = round(value_um * 1000)
+    if nm <= 0:
+        raise DesignError(f"{what} must be positive, not {value_um} um")
+    if abs(value_um * 1000 - nm) > 1e-6 or nm % GRID:
+        raise DesignError(f"{what} = {value_um} um is off the {GRID} nm grid")
+    return nm
+
+
+def snap_up(nm):
+    return -(-nm // GRID) * GRID
+
+
+def snap_down(nm):
+    return nm // GRID * GRID
