@@ -1,7 +1,7 @@
 """Checks and finishing steps shared by the primitives"""
 
 from ..layout import Box, tap_ring
-from ..tech import KIT, DesignError, check_kit, device, to_nm
+from ..tech import DesignError, check_kit, device, to_nm
 
 TRACK_WIDTH = 500
 TRACK_SPACE = 300
@@ -33,8 +33,8 @@ def rail_of(polarity):
     return "VSS" if polarity == "n" else "VDD"
 
 
-def enclose(canvas, polarity, diffusion, placed, rail, ports):
-    """Put the body's tap ring round the devices of one polarity and everything drawn, tie the rail tracks to it, and label the ports."""
+def guard(canvas, polarity, diffusion, placed, rail):
+    """Put the body's tap ring round the devices and everything drawn, and tie the rail tracks to it."""
     content = canvas.bbox().grown(RING_CLEARANCE).union(diffusion.grown(RING_TO_DIFFUSION))
     inner = Box(*(value - value % 5 for value in (content.x1, content.y1)),
                 *(value + (-value) % 5 for value in (content.x2, content.y2)))
@@ -49,6 +49,9 @@ def enclose(canvas, polarity, diffusion, placed, rail, ports):
         for x in middle:
             canvas.via(x - x % 5, y, "met1", "met2")
 
+
+def label(canvas, placed, ports):
+    """Label each port on the first track of its net."""
     labelled = set()
     for track in placed:
         if track.net in ports and track.net not in labelled:

@@ -5,7 +5,7 @@ import dataclasses
 from ..circuit import Mos, Subcircuit
 from ..layout import Canvas, Island, connect_columns, mos_row, strap, tracks
 from ..tech import KIT, DesignError
-from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, count, enclose, rail_of,
+from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, count, guard, label, rail_of,
                      sizes)
 
 STRAP_MARGIN = 700
@@ -101,5 +101,6 @@ class Mirror:
         if self.diode:
             strap(canvas, left, down[0], up[0])
 
-        enclose(canvas, self.spec.polarity, row.diffusion, up + down, rail, self.ports)
+        guard(canvas, self.spec.polarity, row.diffusion, up + down, rail)
+        label(canvas, up + down, self.ports)
         return canvas.normalised()

@@ -5,7 +5,7 @@ import dataclasses
 from ..circuit import Mos, Subcircuit
 from ..layout import Canvas, Island, connect_columns, mos_row, strap, tracks
 from ..tech import KIT, DesignError
-from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, count, enclose, rail_of,
+from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, count, guard, label, rail_of,
                      sizes)
 
 STRAP_PITCH = 700
@@ -99,5 +99,6 @@ class Pair:
             strap(canvas, diffusion.x1 - offset, low, high)
             strap(canvas, diffusion.x2 + offset, low, high)
 
-        enclose(canvas, self.spec.polarity, diffusion, placed[0] + placed[1], rail, self.ports)
+        guard(canvas, self.spec.polarity, diffusion, placed[0] + placed[1], rail)
+        label(canvas, placed[0] + placed[1], self.ports)
         return canvas.normalised()
