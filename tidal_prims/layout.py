@@ -146,7 +146,7 @@ TAP_RING_WIDTH = 290
 def tap_ring(canvas, polarity, inner, width=TAP_RING_WIDTH):
     """Draw a closed tap ring around a box, strapped in li and metal 1.
 
-    A p-tap ring sits in the substrate. An n-tap ring sits in an n-well that also covers the inside.
+    An n-tap ring needs an n-well under it, which well() draws.
     """
     if width < RULES["licon.1"] + 2 * RULES["licon.5c"]:
         raise DesignError(f"{canvas.name}: ring width {width} nm leaves no room for contacts")
@@ -177,10 +177,12 @@ def tap_ring(canvas, polarity, inner, width=TAP_RING_WIDTH):
     for side in sides[2:]:
         canvas.cuts("licon", Box(side.x1 + across, side.y1 + clear_licon, side.x2 - across, side.y2 - clear_licon))
         canvas.cuts("mcon", Box(side.x1 + across, side.y1 + clear_mcon, side.x2 - across, side.y2 - clear_mcon))
-
-    if polarity == "n":
-        canvas.rect("nwell", outer.grown(RULES["difftap.10"]))
     return outer
+
+
+def well(canvas, inner, width=TAP_RING_WIDTH):
+    """Draw the n-well that an n-tap ring of this inside and width taps, covering everything inside it."""
+    return canvas.rect("nwell", inner.grown(width + RULES["difftap.10"]))
 
 
 # Transistor rows

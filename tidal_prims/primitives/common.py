@@ -1,6 +1,6 @@
 """Checks and finishing steps shared by the primitives"""
 
-from ..layout import Box, tap_ring
+from ..layout import Box, tap_ring, well
 from ..tech import DesignError, check_kit, device, to_nm
 
 TRACK_WIDTH = 500
@@ -33,11 +33,21 @@ def rail_of(polarity):
     return "VSS" if polarity == "n" else "VDD"
 
 
-def guard(canvas, polarity, diffusion, placed, rail):
-    """Put the body's tap ring round the devices and everything drawn, and tie the rail tracks to it."""
+def inside(canvas, diffusion):
+    """The box that the guard ring encloses: everything drawn so far, and clear of the diffusion's implant."""
     content = canvas.bbox().grown(RING_CLEARANCE).union(diffusion.grown(RING_TO_DIFFUSION))
-    inner = Box(*(value - value % 5 for value in (content.x1, content.y1)),
-                *(value + (-value) % 5 for value in (content.x2, content.y2)))
+    return Box(*(value - value % 5 for value in (content.x1, content.y1)),
+               *(value + (-value) % 5 for value in (content.x2, content.y2)))
+
+
+def body(canvas, polarity, inner):
+    """Draw the n-well of PMOS devices, out to cover the guard ring that taps it."""
+    if polarity == "p":
+        well(canvas, inner)
+
+
+def guard(canvas, polarity, inner, placed, rail):
+    """Put the body's tap ring round a box and tie the rail tracks to it."""
     outer = tap_ring(canvas, "p" if polarity == "n" else "n", inner)
     middle = (outer.x1 + inner.x1) // 2, (outer.x2 + inner.x2) // 2
     for track in placed:

@@ -3,7 +3,7 @@
 import dataclasses
 
 from ..circuit import Subcircuit
-from ..layout import Box, Canvas, TAP_RING_WIDTH, tap_ring
+from ..layout import Box, Canvas, TAP_RING_WIDTH, tap_ring, well
 from ..tech import KIT, DesignError, check_kit, to_nm
 
 
@@ -35,5 +35,7 @@ class GuardRing:
         canvas = Canvas(self.name)
         inner = Box(0, 0, to_nm(self.width, "width"), to_nm(self.height, "height"))
         outer = tap_ring(canvas, self.polarity, inner, to_nm(self.ring, "ring"))
+        if self.polarity == "n":
+            well(canvas, inner, to_nm(self.ring, "ring"))
         canvas.pin(self.body, "met1", Box(outer.x1, outer.y1, outer.x2, inner.y1))
         return canvas.normalised()

@@ -5,8 +5,8 @@ import dataclasses
 from ..circuit import Mos, Subcircuit
 from ..layout import Canvas, Island, connect_columns, mos_row, strap, tracks
 from ..tech import KIT, DesignError
-from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, count, guard, label, rail_of,
-                     sizes)
+from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, body, count, guard, inside, label,
+                     rail_of, sizes)
 
 STRAP_MARGIN = 700
 
@@ -101,6 +101,8 @@ class Mirror:
         if self.diode:
             strap(canvas, left, down[0], up[0])
 
-        guard(canvas, self.spec.polarity, row.diffusion, up + down, rail)
+        inner = inside(canvas, row.diffusion)
+        body(canvas, self.spec.polarity, inner)
+        guard(canvas, self.spec.polarity, inner, up + down, rail)
         label(canvas, up + down, self.ports)
         return canvas.normalised()

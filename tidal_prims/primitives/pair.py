@@ -5,8 +5,8 @@ import dataclasses
 from ..circuit import Mos, Subcircuit
 from ..layout import Canvas, Island, connect_columns, mos_row, strap, tracks
 from ..tech import KIT, DesignError
-from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, count, guard, label, rail_of,
-                     sizes)
+from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, body, count, guard, inside, label,
+                     rail_of, sizes)
 
 STRAP_PITCH = 700
 ROW_PATTERNS = ("ABBA", "BAAB")
@@ -99,6 +99,8 @@ class Pair:
             strap(canvas, diffusion.x1 - offset, low, high)
             strap(canvas, diffusion.x2 + offset, low, high)
 
-        guard(canvas, self.spec.polarity, diffusion, placed[0] + placed[1], rail)
+        inner = inside(canvas, diffusion)
+        body(canvas, self.spec.polarity, inner)
+        guard(canvas, self.spec.polarity, inner, placed[0] + placed[1], rail)
         label(canvas, placed[0] + placed[1], self.ports)
         return canvas.normalised()
