@@ -4,6 +4,7 @@ import pathlib
 import time
 
 from . import layout
+from .tech import DesignError
 
 
 def uses(cell):
@@ -13,9 +14,14 @@ def uses(cell):
 
 def views(cell):
     """Draw and netlist one cell, without writing anything."""
-    circuit = cell.circuit()
-    canvas = cell.layout()
-    return circuit, canvas, layout.lef(canvas, uses(cell))
+    try:
+        circuit = cell.circuit()
+        canvas = cell.layout()
+        return circuit, canvas, layout.lef(canvas, uses(cell))
+    except DesignError as error:
+        if str(error).startswith(f"{cell.name}:"):
+            raise
+        raise DesignError(f"{cell.name}: {error}") from error
 
 
 def build(cells, out):

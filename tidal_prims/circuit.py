@@ -21,7 +21,7 @@ class Mos:
     m: int = 1
 
     def __post_init__(self):
-        spec = device(self.kind)
+        spec = device(self.kind, self.name)
         if self.w < spec.min_w:
             raise DesignError(f"{self.name}: W = {self.w / 1000:g} um is under {spec.min_w / 1000:g} um")
         if not spec.min_l <= self.l <= spec.max_l:

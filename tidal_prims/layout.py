@@ -4,7 +4,7 @@ import dataclasses
 
 import klayout.db as db
 
-from .tech import DBU_UM, GRID, LABEL_DATATYPE, LAYERS, PIN_DATATYPE, RULES, DesignError
+from .tech import DBU_UM, GRID, LABEL_DATATYPE, LAYERS, PIN_DATATYPE, RULES, DesignError, snap_down
 
 METALS = ("li", "met1", "met2", "met3", "met4")
 
@@ -245,7 +245,7 @@ def mos_row(canvas, polarity, w, l, islands, x0, y0):
             columns.append(_drain_contact(canvas, net, centre, y0, w))
             x += width
             if not last:
-                gate_xs.append((x + l // 2, island.gates[index]))
+                gate_xs.append((snap_down(x + (l - licon) // 2) + licon // 2, island.gates[index]))
                 canvas.rect("poly", Box(x, y0 - GATE_CONTACT_GAP - licon - RULES["licon.8"],
                                         x + l, y0 + w + RULES["poly.8"]))
                 x += l

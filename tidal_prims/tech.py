@@ -129,14 +129,14 @@ DEVICES = {device.name: device for device in (
 )}
 
 
-def check_kit(name):
+def check_kit(name, owner="kit"):
     if name != KIT:
-        raise DesignError(f"unknown process kit {name!r}: only {KIT} is supported")
+        raise DesignError(f"{owner}: unknown process kit {name!r}: only {KIT} is supported")
 
 
-def device(name):
+def device(name, owner="device"):
     if name not in DEVICES:
-        raise DesignError(f"unknown device type {name!r}: use one of {', '.join(DEVICES)}")
+        raise DesignError(f"{owner}: unknown device type {name!r}: use one of {', '.join(DEVICES)}")
     return DEVICES[name]
 
 

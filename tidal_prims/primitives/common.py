@@ -13,8 +13,8 @@ RING_TO_DIFFUSION = 700
 
 def sizes(owner, kind, w, l, kit):
     """Check the device and its finger sizes, and return them in nm."""
-    check_kit(kit)
-    spec = device(kind)
+    check_kit(kit, f"{owner}: kit")
+    spec = device(kind, f"{owner}: device")
     w_nm, l_nm = to_nm(w, f"{owner}: W"), to_nm(l, f"{owner}: L")
     if w_nm < spec.min_w:
         raise DesignError(f"{owner}: W = {w} um is under the {spec.min_w / 1000:g} um minimum of {kind}")

@@ -4,7 +4,11 @@ import dataclasses
 
 from ..circuit import Subcircuit
 from ..layout import Box, Canvas, TAP_RING_WIDTH, tap_ring, well
-from ..tech import KIT, DesignError, check_kit, to_nm
+from ..tech import KIT, RULES, DesignError, check_kit, to_nm
+
+
+# The implant's hole must keep its spacing rule inside the ring
+SMALLEST_INSIDE = 2 * RULES["nsd.5a"] + RULES["nsd.1"]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -18,11 +22,15 @@ class GuardRing:
     kit: str = KIT
 
     def __post_init__(self):
-        check_kit(self.kit)
+        check_kit(self.kit, f"{self.name}: kit")
         if self.polarity not in ("n", "p"):
             raise DesignError(f"{self.name}: polarity must be 'p' (p-tap) or 'n' (n-tap), not {self.polarity!r}")
         for what in ("width", "height", "ring"):
             to_nm(getattr(self, what), f"{self.name}: {what}")
+        for what in ("width", "height"):
+            if to_nm(getattr(self, what), what) < SMALLEST_INSIDE:
+                raise DesignError(f"{self.name}: {what} = {getattr(self, what)} um is under the "
+                                  f"{SMALLEST_INSIDE / 1000:g} um that keeps the ring's implant in one piece")
 
     @property
     def body(self):

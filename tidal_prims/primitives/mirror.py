@@ -11,12 +11,25 @@ from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH,
 STRAP_MARGIN = 700
 
 
-def interleave(counts):
+def spread(counts):
     """Order units so that every branch is spread evenly along the row."""
     total = sum(counts)
     slots = [((index + 0.5) * total / units, branch) for branch, units in enumerate(counts)
              for index in range(units)]
     return [branch for _, branch in sorted(slots)]
+
+
+def interleave(counts):
+    """Order units symmetrically about the row centre where the counts allow it.
+
+    One branch with an odd count takes the centre. With two or more odd counts no order is symmetric,
+    and the units are only spread evenly.
+    """
+    odd = [branch for branch, units in enumerate(counts) if units % 2]
+    if len(odd) > 1:
+        return spread(counts)
+    half = spread([units // 2 for units in counts])
+    return half + odd + half[::-1]
 
 
 @dataclasses.dataclass(frozen=True)

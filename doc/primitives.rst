@@ -1,0 +1,167 @@
+Primitives
+==========
+
+Every primitive is a frozen dataclass. Its fields are the parameters, and two
+methods turn the same field values into views. ``circuit()`` returns the
+subcircuit with its ports and devices, and ``layout()`` returns a canvas that
+holds the klayout.db cell with every port labelled on metal. A size that you
+change in the description therefore changes in the netlist and in the layout
+together, and LVS proves that the drawing holds what the circuit declares.
+
+.. code-block:: python
+
+   from tidal_prims.primitives import Mirror
+
+   load = Mirror("mirror_n_load", "nfet_01v8_lvt", w=2.0, l=1.0, fingers=4, ratios=(1, 1))
+   print(load.circuit().spice())
+   load.layout().layout.write("mirror_n_load.gds")
+
+Sizes are given in um and must lie on the 5 nm manufacturing grid. A
+description that can't be drawn raises ``tidal_prims.tech.DesignError`` when
+it is made, naming the cell and the field, so a bad size never reaches a file.
+The command ``tidal-prims build --out build`` writes ``gds/``, ``spice/`` and
+``lef/`` views of every cell in ``tidal_prims/library.py``, and writes nothing
+if any description is bad.
+
+Devices
+-------
+
+Every MOS device is ``nfet_01v8_lvt`` or ``pfet_01v8_lvt``, drawn by the
+library itself because the kit's KLayout PCells do not load here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Value
+     - Reason
+   * - finger W
+     - 0.42 um or more
+     - the kit's smallest transistor width (difftap.2)
+   * - L
+     - 0.35 um to 8 um
+     - the LVT gate length rule (poly.1b), and the long tails of the SOA unit
+   * - fingers
+     - drawn two at a time
+     - each unit of two fingers shares its drain, and neighbouring units share
+       a source
+
+A finger row places a source or drain contact column between every two gates.
+Each source and drain leaves upwards in metal 1 to a metal 2 track of its net,
+and each gate is contacted on its own poly below the diffusion and leaves
+downwards to a gate track. The tracks are 0.5 um wide, so a net can be reached
+from above on metal 2 or higher.
+
+Guard ring
+----------
+
+``GuardRing(name, polarity, width, height, ring=0.29)`` draws a closed tap
+ring around a box of the given inside width and height. A ``"p"`` ring is
+p-tap in the substrate and its port is ``VSS``. An ``"n"`` ring is n-tap, and
+the n-well under it covers the whole inside, so its port is ``VDD``. The tap is
+strapped in li and metal 1, with contacts along every side.
+
+The mirror and the pair draw the same ring around their own devices. It
+encloses everything that the cell draws, and keeps 0.7 um from the diffusion so
+that the implants of the device and of the ring stay apart. The rail tracks are
+tied to the ring on both sides, so the ring is the body of every device in the
+cell.
+
+Current mirror with dummies
+---------------------------
+
+``Mirror(name, device, w, l, fingers, ratios=(1, 1), diode=True)`` draws one
+row. Branch k has ``ratios[k] * fingers`` fingers, where ``fingers`` is the
+even finger count of a ratio of one. The units of all branches are interleaved
+so that each branch's centroid lies at the middle of the row. A dummy finger at
+each end has drain, gate, source and body on the rail, so LVS drops it as a
+shorted dummy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - D0
+     - drain of branch 0, joined to the gates when ``diode`` is true
+   * - G
+     - the common gate, only when ``diode`` is false
+   * - D1 ... Dn
+     - output drains
+   * - VSS or VDD
+     - sources, body and dummies: VSS for an NMOS mirror, VDD for a PMOS one
+
+Common-centroid pair
+--------------------
+
+``Pair(name, w, l, fingers, device="pfet_01v8_lvt")`` draws two matched
+devices, A and B, in two rows ordered ABBA over BAAB. ``fingers`` is the finger
+count of each side and must be a multiple of 8 (two rows, two groups of each
+side in a row, two fingers a unit). A dummy finger on its own diffusion stands
+at each end of both rows, with all terminals on the rail. The drain and gate
+tracks swap order between the rows, and the rows are joined by metal 3 straps
+placed mirror-wise at both ends, so A and B see the same wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - GA, GB
+     - gates of A and B
+   * - DA, DB
+     - drains of A and B
+   * - S
+     - the common source (tail)
+   * - VDD or VSS
+     - body, n-well tap and dummies
+
+Library cells
+-------------
+
+These sizes are signed off in ``signoff/prims.toml``. The small cells hold the
+rules at minimum size, and the others are the sizes that the SOA unit is
+expected to use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Description
+   * - ring_ptap_small
+     - p-tap ring around 2 um x 1.5 um
+   * - ring_ntap_large
+     - n-tap ring around 12 um x 8 um
+   * - mirror_n_1to1_small
+     - NMOS, W 0.42 um, L 0.35 um, 2 fingers, 1:1
+   * - mirror_n_1to4_small
+     - NMOS, W 0.42 um, L 0.35 um, 2 fingers, 1:4
+   * - mirror_n_load
+     - NMOS, W 2 um, L 1 um, 4 fingers, 1:1 (the first-stage load)
+   * - mirror_p_1to1_small
+     - PMOS, W 0.42 um, L 0.35 um, 2 fingers, 1:1
+   * - mirror_p_tail
+     - PMOS, W 2 um, L 1 um, 2 fingers, 1:4, gate as port G (tail and
+       second-stage sources)
+   * - pair_p_small
+     - PMOS, W 0.5 um, L 0.35 um, 8 fingers a side (4 um a side)
+   * - pair_p_input
+     - PMOS, W 2 um, L 0.4 um, 16 fingers a side (32 um a side)
+
+Guard-ring check
+----------------
+
+``rules/guard_ring.py`` is the project's own check that every MOS gate lies
+inside a closed tap ring of the right type: an NMOS gate (outside n-well) in a
+p-tap ring, and a PMOS gate (inside n-well) in an n-tap ring. A ring with any
+gap guards nothing. Run it on one or more GDS files.
+
+.. code-block:: console
+
+   $ python3 rules/guard_ring.py build/gds/pair_p_input.gds
+   guard_ring: PASS (1 cells, 36 devices)
+
+Each unguarded gate is reported with its cell and place in um, and the worst
+cell (the most unguarded gate area) is named. A missing or unreadable file, or
+a cell with no MOS device, fails the check. It does not check the ring's width,
+contacts or connection to a supply. Those are covered by DRC and LVS.

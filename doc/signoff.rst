@@ -1,0 +1,102 @@
+Sign-off
+========
+
+The project is signed off by the machine's ``signoff`` command, configured by
+two files. ``signoff/prims.toml`` signs off the primitives at their library
+sizes, and ``signoff/integrator1.toml`` signs off the first integrator and its
+parts. Each includes the locked specification of its name
+(``signoff/prims.limits.toml`` and ``signoff/integrator1.limits.toml``), which
+are copies of the project's specification and are never edited here.
+
+.. code-block:: console
+
+   $ make build
+   $ signoff run signoff/prims.toml
+   $ signoff run signoff/integrator1.toml
+
+Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means
+that everything that failed is listed in ``signoff/pending`` with its reason,
+and it is not a sign-off. ``make test`` runs pytest, the guard-ring check and
+both configurations, prints the pending list, and fails when either
+configuration fails.
+
+What is checked
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What it holds
+   * - drc
+     - no violation in the kit's KLayout deck or in Magic's full rules
+   * - lvs
+     - Magic's extraction of the GDS matches the schematic that ``circuit()``
+       wrote, in ports, wiring, device kinds and sizes, with shorted dummies
+       dropped
+   * - pex
+     - the extracted netlist with wiring capacitance, which the benches simulate
+   * - lef
+     - the LEF abstract is true of its layout
+   * - rebuilt
+     - the committed LEF views under ``views/lef`` equal the ones just built
+       (refresh them with ``make views``)
+   * - spec
+     - every binding row of the specification is met on the extracted netlists
+       at every corner
+   * - faults
+     - every planted fault is caught
+
+Corners are tt, ss with high R and C, and ff with low R and C, at 27 C. The
+primitives' specification runs ss at 1.08 V and ff at 1.32 V. Every row of the
+integrator runs at 1.08, 1.2 and 1.32 V.
+
+Own checks
+----------
+
+Two checks stand where ``signoff`` can't judge the design itself.
+
+The guard-ring check, ``rules/guard_ring.py``, holds every mirror and pair
+gate inside a closed tap ring of the right type. It runs in ``make test`` on
+every mirror and pair cell, and as the command of the planted fault below.
+
+The guard-ring cells hold no device, and ``signoff``'s LVS fails every analog
+cell whose schematic holds no device. Their LVS rows stay in the pending list
+with a reason that starts with ``tool:``. The test
+``tests/test_layout.py::test_ring_is_one_closed_net`` stands in. It holds
+the tap, li and metal 1 of each ring cell to one closed ring with the port
+label on it. The same ring inside every mirror and pair cell is matched by LVS
+as the body of its devices.
+
+Planted faults
+--------------
+
+A fault is a patch that the faults check applies to a copy of the project.
+Each patch begins with lines that say it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - guard ring dropped
+     - ``tests/faults/guard_ring_dropped.patch`` removes the ring from the pair
+       layout, and leaves its n-well
+     - the guard-ring check, which must report the pair's PMOS gates as having
+       no closed n-tap ring
+
+The four other faults of the plan (the power-down switch at a quarter width,
+the MSB capacitor at half its units, and the shorted Miller capacitor in LVS
+and in two specification rows) need parts that are not built yet. They are
+listed in ``signoff/pending``.
+
+Open items
+----------
+
+``signoff/pending`` holds one row for every item that fails now or is not
+built yet. Rows under ``prims:`` and ``integrator1:`` name a check of that
+configuration, and ``signoff`` marks those failures as open. Rows under
+``plan:`` are the project's own list of cells, stretch rows, faults and bench
+rules not built yet, which ``signoff`` does not read. A row is removed as soon
+as its part lands and passes. No release is cut while the list holds a row.
