@@ -2,7 +2,8 @@
 
 PYTHON ?= python3
 BUILD ?= build
-RINGED = $(wildcard $(BUILD)/gds/mirror_*.gds $(BUILD)/gds/pair_*.gds)
+
+RINGS = $(PYTHON) rules/guard_ring.py $(BUILD)/gds/mirror_*.gds $(BUILD)/gds/pair_*.gds
 
 .PHONY: all build views test rings signoff pending bench clean
 
@@ -17,7 +18,7 @@ views: build
 	cp $(BUILD)/lef/*.lef views/lef/
 
 rings: build
-	$(PYTHON) rules/guard_ring.py $(BUILD)/gds/mirror_*.gds $(BUILD)/gds/pair_*.gds
+	$(RINGS)
 
 pending:
 	@echo "open items in signoff/pending:"
@@ -25,14 +26,16 @@ pending:
 
 # Run both configurations, then fail if either failed
 signoff: build
-	status=0; \
+	@status=0; \
 	signoff run signoff/prims.toml || status=1; \
 	signoff run signoff/integrator1.toml || status=1; \
 	exit $$status
 
 test: build
 	$(PYTHON) -m pytest -q
-	$(MAKE) --no-print-directory rings pending signoff
+	$(RINGS)
+	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory -o build signoff
 
 bench:
 	$(PYTHON) -m tidal_prims.cli build --out $(BUILD)/bench --times

@@ -202,3 +202,26 @@ Findings
      - ``integrator1:spec:gbw``, ``integrator1:spec:dc_gain`` and
        ``integrator1:spec:phase_margin`` on the generator-fed bench. Not
        built yet.
+   * - R19
+     - The mirrors' ratio error with the output at mid-supply is 3.82 % at ss
+       and 1.40 % at ff, above the specification's 1 % mirror-ratio limit.
+       The diode sits at its VGS while the output is held at VDD/2, and the
+       difference of up to 147 mV meets a lambda of 0.15 to 0.28 /V.
+     - minor
+     - None at these sizes, because the row is a stretch row and the error is
+       channel-length modulation, not layout. In the SOA unit the load's output
+       node sits near the diode's VGS, so its error is smaller. A longer L or a
+       cascode is the fix where a mirror must hold 1 % at mid-supply.
+     - ``benches/mirror.sp``, the ``mirror_ratio`` row of
+       ``signoff/prims.toml``. Listed unmet in ``signoff/pending``.
+   * - R20
+     - The input pair at 12.8 um2 a side has 14 mV of offset at three sigma
+       (30 samples, extracted), against 4.3 mV sigma by Pelgrom. This is above
+       the pair's 3 mV stretch limit and the integrator's 5 mV one. Those need
+       about 240 and 85 um2 a side.
+     - minor
+     - None at the planned 8 to 32 um a side, whose area is set by GBW and the
+       input capacitance on VG. Both offset rows stay printed as unmet. Meeting
+       them needs a larger pair or an offset trim, decided with the SOA unit.
+     - ``benches/pair.sp``, the ``pair_offset_mc`` row of
+       ``signoff/prims.toml``. Listed unmet in ``signoff/pending``.

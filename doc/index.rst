@@ -11,4 +11,5 @@ SPICE netlist, GDS layout and LEF abstract from the same description.
 
    primitives
    signoff
+   characterisation
    design_review

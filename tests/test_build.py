@@ -119,7 +119,8 @@ def test_spice_file(tmp_path):
     lines = (tmp_path / "spice" / "mirror_n_1to4_small.spice").read_text().splitlines()
 
     assert ".subckt mirror_n_1to4_small D0 D1 VSS" in lines
-    assert "XM1 D1 D0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 m=8" in lines
+    assert "XM1_0 D1 D0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35" in lines
+    assert sum(line.startswith("XM1_") for line in lines) == 8
     assert lines[-1] == ".ends"
 
 

@@ -94,10 +94,10 @@ def test_ring_port_is_its_body(cell):
 # SPICE text
 
 @pytest.mark.parametrize("name, line", [
-    ("mirror_n_1to4_small", "XM1 D1 D0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 m=8"),
-    ("mirror_p_tail", "XM1 D1 G VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=8"),
-    ("pair_p_input", "XMA DA GA S VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.4 m=16"),
-    ("pair_p_small", "XMDUMMY VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 m=4"),
+    ("mirror_n_1to4_small", "XM1_7 D1 D0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35"),
+    ("mirror_p_tail", "XM1_7 D1 G VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1"),
+    ("pair_p_input", "XMA_15 DA GA S VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.4"),
+    ("pair_p_small", "XMDUMMY_3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35"),
 ])
 def test_spice_line(name, line):
     assert line in CELLS[name].circuit().spice().splitlines()

@@ -39,9 +39,10 @@ class Mos:
         return len(set(self.nets)) == 1
 
     def spice(self):
-        model = device(self.kind).model
-        return (f"X{self.name} {' '.join(self.nets)} {model} "
-                f"W={self.w / 1000:g} L={self.l / 1000:g} m={self.m}")
+        """One instance a finger, because the kit draws one mismatch sample per instance and m does not scale it."""
+        model = device(self.kind, self.name).model
+        return "\n".join(f"X{self.name}_{index} {' '.join(self.nets)} {model} W={self.w / 1000:g} L={self.l / 1000:g}"
+                         for index in range(self.m))
 
 
 @dataclasses.dataclass(frozen=True)
