@@ -5,7 +5,8 @@ import pytest
 
 from tidal_prims.library import CELLS
 from tidal_prims.primitives import GuardRing, Mirror, Pair
-from tidal_prims.tech import LABEL_DATATYPE, LAYERS, PIN_DATATYPE
+from tidal_prims.layout import Canvas
+from tidal_prims.tech import LABEL_DATATYPE, LAYERS, PIN_DATATYPE, RULES, DesignError
 
 GRID_NM = 5
 METALS = ("li", "met1", "met2", "met3", "met4")
@@ -161,3 +162,30 @@ def test_pair_is_common_centroid(name):
         mean_a = sum(getattr(point, axis) for point in a) / len(a)
         mean_b = sum(getattr(point, axis) for point in b) / len(b)
         assert abs(mean_a - mean_b) <= GRID_NM, axis
+
+
+# Via stacks
+
+STACK = (
+    ("met1", "via1", "met2", "via.5a", "m2.5", "via.1a"),
+    ("met2", "via2", "met3", "via2.4a", "via2.5", "via2.1a"),
+    ("met3", "via3", "met4", "via3.5", "m4.3", "via3.1"),
+)
+
+
+def test_via_stack_reaches_metal_4():
+    canvas = Canvas("stack")
+    canvas.via(1000, 1000, "met1", "met4")
+
+    for lower, cut, upper, below, above, size in STACK:
+        cuts = list(region(canvas, cut).each())
+        assert len(cuts) == 1, cut
+        box = cuts[0].bbox()
+        assert box.width() == box.height() == RULES[size]
+        for metal, enclosure in ((lower, RULES[below]), (upper, RULES[above])):
+            assert (db.Region(box.enlarged(enclosure, enclosure)) - region(canvas, metal)).is_empty(), (cut, metal)
+
+
+def test_via_stack_refuses_downward():
+    with pytest.raises(DesignError):
+        Canvas("stack").via(0, 0, "met3", "met2")

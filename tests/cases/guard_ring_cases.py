@@ -6,15 +6,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-# SKY130 layers
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-}
+# Find the library when this file is run as a script
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from tidal_prims.tech import LAYERS as KIT_LAYERS  # noqa: E402
+
+# Layers from the library's own table, apart from the check's
+LAYERS = {name: (KIT_LAYERS[name].gds, KIT_LAYERS[name].datatype)
+          for name in ("nwell", "diff", "tap", "poly", "nsdm", "psdm")}
 
 # Drawing sizes in um
 SOURCE_DRAIN = 0.29

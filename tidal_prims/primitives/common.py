@@ -23,6 +23,26 @@ def sizes(owner, kind, w, l, kit):
     return spec, w_nm, l_nm
 
 
+class Sized:
+    """Device, finger W and L of a primitive with name, device, w, l and kit fields."""
+
+    @property
+    def spec(self):
+        return sizes(self.name, self.device, self.w, self.l, self.kit)[0]
+
+    @property
+    def w_nm(self):
+        return sizes(self.name, self.device, self.w, self.l, self.kit)[1]
+
+    @property
+    def l_nm(self):
+        return sizes(self.name, self.device, self.w, self.l, self.kit)[2]
+
+    @property
+    def rail(self):
+        return rail_of(self.spec.polarity)
+
+
 def count(owner, what, value, least=1):
     if isinstance(value, bool) or not isinstance(value, int) or value < least:
         raise DesignError(f"{owner}: {what} must be a whole number of {least} or more, not {value!r}")

@@ -5,8 +5,8 @@ import dataclasses
 from ..circuit import Mos, Subcircuit
 from ..layout import Canvas, Island, connect_columns, mos_row, strap, tracks
 from ..tech import KIT, DesignError
-from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, body, count, guard, inside, label,
-                     rail_of, sizes)
+from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, Sized, body, count, guard, inside,
+                     label, sizes)
 
 STRAP_MARGIN = 700
 
@@ -33,7 +33,7 @@ def interleave(counts):
 
 
 @dataclasses.dataclass(frozen=True)
-class Mirror:
+class Mirror(Sized):
     """A one-row mirror: branch k has ratios[k] times the unit fingers, with a shorted dummy at each end.
 
     Branch 0 is diode-connected unless diode is False, in which case the gate is its own port G.
@@ -56,22 +56,6 @@ class Mirror:
             raise DesignError(f"{self.name}: ratios must be a tuple of two or more branches, not {self.ratios!r}")
         for ratio in self.ratios:
             count(self.name, "a ratio", ratio, 1)
-
-    @property
-    def spec(self):
-        return sizes(self.name, self.device, self.w, self.l, self.kit)[0]
-
-    @property
-    def w_nm(self):
-        return sizes(self.name, self.device, self.w, self.l, self.kit)[1]
-
-    @property
-    def l_nm(self):
-        return sizes(self.name, self.device, self.w, self.l, self.kit)[2]
-
-    @property
-    def rail(self):
-        return rail_of(self.spec.polarity)
 
     @property
     def gate(self):

@@ -5,15 +5,15 @@ import dataclasses
 from ..circuit import Mos, Subcircuit
 from ..layout import Canvas, Island, connect_columns, mos_row, strap, tracks
 from ..tech import KIT, DesignError
-from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, body, count, guard, inside, label,
-                     rail_of, sizes)
+from .common import (TRACK_SPACE, TRACK_START_DOWN, TRACK_START_UP, TRACK_WIDTH, Sized, body, count, guard, inside,
+                     label, sizes)
 
 STRAP_PITCH = 700
 ROW_PATTERNS = ("ABBA", "BAAB")
 
 
 @dataclasses.dataclass(frozen=True)
-class Pair:
+class Pair(Sized):
     """Two matched devices A and B in two rows, ABBA over BAAB, with a dummy island at each row end.
 
     Each letter is a group of two-finger units that share the tail node S on their outer sides.
@@ -31,22 +31,6 @@ class Pair:
         if self.fingers % 8:
             raise DesignError(f"{self.name}: fingers per side must be a multiple of 8 "
                               "(two rows, two groups a row, two fingers a unit)")
-
-    @property
-    def spec(self):
-        return sizes(self.name, self.device, self.w, self.l, self.kit)[0]
-
-    @property
-    def w_nm(self):
-        return sizes(self.name, self.device, self.w, self.l, self.kit)[1]
-
-    @property
-    def l_nm(self):
-        return sizes(self.name, self.device, self.w, self.l, self.kit)[2]
-
-    @property
-    def rail(self):
-        return rail_of(self.spec.polarity)
 
     @property
     def ports(self):
