@@ -100,3 +100,43 @@ configuration, and ``signoff`` marks those failures as open. Rows under
 ``plan:`` are the project's own list of cells, stretch rows, faults and bench
 rules not built yet, which ``signoff`` does not read. A row is removed as soon
 as its part lands and passes. No release is cut while the list holds a row.
+
+State of the primitives
+-----------------------
+
+The run of 2026-12-19 (``bash .ci/run`` on a clean clone, on two cores, 22 s
+in all) ended with ``SIGNOFF OPEN prims`` and ``SIGNOFF OPEN integrator1``.
+For the primitives, drc passed 9 of 9 cells in both decks, lvs 7 of 9 (the two
+ring-only cells are the ``tool:`` rows above), pex 9 of 9, lef 27 of 27 items,
+rebuilt 9 of 9, and the planted fault was caught. The only binding row,
+``cap_array_ratio``, waits for the MIM array. Every row of the integrator waits
+for its bench.
+
+The cell areas from the same run are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area, um2
+   * - ring_ptap_small
+     - 6.59
+   * - ring_ntap_large
+     - 115.68
+   * - mirror_n_1to1_small
+     - 43.50
+   * - mirror_n_1to4_small
+     - 67.13
+   * - mirror_n_load
+     - 125.12
+   * - mirror_p_1to1_small
+     - 44.97
+   * - mirror_p_tail
+     - 148.08
+   * - pair_p_small
+     - 267.68
+   * - pair_p_input
+     - 428.47
+
+The routing tracks and straps take most of the area of the small cells, which
+are drawn to hold the rules rather than to be placed.

@@ -167,7 +167,7 @@ def tap_ring(canvas, polarity, inner, width=TAP_RING_WIDTH):
     ring = db.Region(outer.grown(enclosure).db()) - db.Region(inner.grown(-enclosure).db())
     canvas.cell.shapes(canvas.index(implant)).insert(ring)
 
-    # Contacts on the horizontal sides run the full length, the vertical sides stop clear of them
+    # Corner contacts belong to the horizontal sides, so the vertical sides stop clear of them
     clear_licon = across + RULES["licon.1"] + RULES["licon.2"] - width
     clear_mcon = across + RULES["ct.1"] + RULES["ct.2"] - width
     along = RULES["licon.7"]
@@ -187,6 +187,7 @@ def well(canvas, inner, width=TAP_RING_WIDTH):
 
 # Transistor rows
 
+# An end node keeps its contact 65 nm inside the diffusion edge, a little over licon.5c, and is wider than poly.7
 END_NODE = RULES["licon.11"] + RULES["licon.1"] + 65
 INNER_NODE = 2 * RULES["licon.11"] + RULES["licon.1"]
 GATE_CONTACT_GAP = 250
