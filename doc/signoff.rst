@@ -101,6 +101,23 @@ configuration, and ``signoff`` marks those failures as open. Rows under
 rules not built yet, which ``signoff`` does not read. A row is removed as soon
 as its part lands and passes. No release is cut while the list holds a row.
 
+Rules for benches not built yet
+-------------------------------
+
+Two rules from the second review of the plan (rows R17 and R18 of the design
+review) bind benches that are not written yet.
+
+The wake bench closes a DC path in both runs, the one under test and its
+always-on twin, with the same bench resistor of about R_int1 from VOUT to VG.
+Its input step keeps the twin in its linear swing, and a run fails if the twin
+clips or has not settled. Without that path a slow array and the twin reach the
+same rail and agree, and a small error at VG decays only over R x C x gain.
+
+Once the bias generator is built, the loop bench drives VBP from the extracted
+generator and buffer at every corner and supply. The calculated 1/R^2 current
+stays only as a comparison, because it carries no supply, mirror or buffer
+error and would hide a GBW shortfall at ss.
+
 State of the primitives
 -----------------------
 
