@@ -130,6 +130,10 @@ expected to use.
      - Description
    * - ring_ptap_small
      - p-tap ring around 2 um x 1.5 um
+   * - ring_ptap_large
+     - p-tap ring around 12 um x 8 um
+   * - ring_ntap_small
+     - n-tap ring around 2 um x 1.5 um
    * - ring_ntap_large
      - n-tap ring around 12 um x 8 um
    * - mirror_n_1to1_small

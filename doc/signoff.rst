@@ -60,7 +60,7 @@ The guard-ring check, ``rules/guard_ring.py``, holds every mirror and pair
 gate inside a closed tap ring of the right type. It runs in ``make test`` on
 every mirror and pair cell, and as the command of the planted fault below.
 
-The guard-ring cells hold no device, and ``signoff``'s LVS fails every analog
+The four guard-ring cells hold no device, and ``signoff``'s LVS fails every analog
 cell whose schematic holds no device. Their LVS rows stay in the pending list
 with a reason that starts with ``tool:``. The test
 ``tests/test_layout.py::test_ring_is_one_closed_net`` stands in. It holds
@@ -123,9 +123,9 @@ State of the primitives
 
 The run of 2026-12-19 (``bash .ci/run`` on a clean clone, on two cores, 22 s
 in all) ended with ``SIGNOFF OPEN prims`` and ``SIGNOFF OPEN integrator1``.
-For the primitives, drc passed 9 of 9 cells in both decks, lvs 7 of 9 (the two
-ring-only cells are the ``tool:`` rows above), pex 9 of 9, lef 27 of 27 items,
-rebuilt 9 of 9, and the planted fault was caught. The only binding row,
+For the primitives, drc passed 11 of 11 cells in both decks, lvs 7 of 11 (the
+four ring-only cells are the ``tool:`` rows above), pex 11 of 11, lef 33 of 33
+items, rebuilt 11 of 11, and the planted fault was caught. The only binding row,
 ``cap_array_ratio``, waits for the MIM array. Every row of the integrator waits
 for its bench.
 
@@ -138,6 +138,10 @@ The cell areas from the same run are these.
      - Area, um2
    * - ring_ptap_small
      - 6.59
+   * - ring_ptap_large
+     - 113.29
+   * - ring_ntap_small
+     - 7.17
    * - ring_ntap_large
      - 115.68
    * - mirror_n_1to1_small

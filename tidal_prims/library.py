@@ -4,6 +4,8 @@ from .primitives import GuardRing, Mirror, Pair
 
 PRIMS = (
     GuardRing("ring_ptap_small", "p", 2.0, 1.5),
+    GuardRing("ring_ptap_large", "p", 12.0, 8.0),
+    GuardRing("ring_ntap_small", "n", 2.0, 1.5),
     GuardRing("ring_ntap_large", "n", 12.0, 8.0),
     Mirror("mirror_n_1to1_small", "nfet_01v8_lvt", 0.42, 0.35, 2, (1, 1)),
     Mirror("mirror_n_1to4_small", "nfet_01v8_lvt", 0.42, 0.35, 2, (1, 4)),
