@@ -121,7 +121,7 @@ error and would hide a GBW shortfall at ss.
 State of the primitives
 -----------------------
 
-The run of 2026-12-19 (``bash .ci/run`` on a clean clone, on two cores, 22 s
+The run of 2026-12-19 (``bash .ci/run`` on a clean clone, on two cores, 20 s
 in all) ended with ``SIGNOFF OPEN prims`` and ``SIGNOFF OPEN integrator1``.
 For the primitives, drc passed 11 of 11 cells in both decks, lvs 7 of 11 (the
 four ring-only cells are the ``tool:`` rows above), pex 11 of 11, lef 33 of 33
