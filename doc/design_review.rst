@@ -203,8 +203,8 @@ Findings
        ``integrator1:spec:phase_margin`` on the generator-fed bench. Not
        built yet.
    * - R19
-     - The mirrors' ratio error with the output at mid-supply is 3.82 % at ss
-       and 1.40 % at ff, above the specification's 1 % mirror-ratio limit.
+     - In the signoff run of 2026-12-19, the mirrors' ratio error with the
+       output at mid-supply is 3.82 % at ss and 1.40 % at ff, above the specification's 1 % mirror-ratio limit.
        The diode sits at its VGS while the output is held at VDD/2, and the
        difference of up to 147 mV meets a lambda of 0.15 to 0.28 /V.
      - minor
@@ -215,8 +215,8 @@ Findings
      - ``benches/mirror.sp``, the ``mirror_ratio`` row of
        ``signoff/prims.toml``. Listed unmet in ``signoff/pending``.
    * - R20
-     - The input pair at 12.8 um2 a side has 14 mV of offset at three sigma
-       (30 samples, extracted), against 4.3 mV sigma by Pelgrom. This is above
+     - In the signoff run of 2026-12-19, the input pair at 12.8 um2 a side has
+       14 mV of offset at three sigma (30 samples, extracted), against 4.3 mV sigma by Pelgrom. This is above
        the pair's 3 mV stretch limit and the integrator's 5 mV one. Those need
        about 240 and 85 um2 a side.
      - minor

@@ -1,7 +1,7 @@
 """Checks and finishing steps shared by the primitives"""
 
 from ..layout import Box, tap_ring, well
-from ..tech import DesignError, check_kit, device, to_nm
+from ..tech import DesignError, check_kit, device, snap_down, snap_up, to_nm
 
 TRACK_WIDTH = 500
 TRACK_SPACE = 300
@@ -56,8 +56,7 @@ def rail_of(polarity):
 def inside(canvas, diffusion):
     """The box that the guard ring encloses: everything drawn so far, and clear of the diffusion's implant."""
     content = canvas.bbox().grown(RING_CLEARANCE).union(diffusion.grown(RING_TO_DIFFUSION))
-    return Box(*(value - value % 5 for value in (content.x1, content.y1)),
-               *(value + (-value) % 5 for value in (content.x2, content.y2)))
+    return Box(snap_down(content.x1), snap_down(content.y1), snap_up(content.x2), snap_up(content.y2))
 
 
 def body(canvas, polarity, inner):
@@ -73,11 +72,10 @@ def guard(canvas, polarity, inner, placed, rail):
     for track in placed:
         if track.net != rail:
             continue
-        y = track.box.center[1]
-        y -= y % 5
+        y = snap_down(track.box.center[1])
         canvas.rect("met2", Box(outer.x1, track.box.y1, outer.x2, track.box.y2))
         for x in middle:
-            canvas.via(x - x % 5, y, "met1", "met2")
+            canvas.via(snap_down(x), y, "met1", "met2")
 
 
 def label(canvas, placed, ports):
