@@ -5,7 +5,7 @@ BUILD ?= build
 
 RINGS = $(PYTHON) rules/guard_ring.py $(BUILD)/gds/mirror_*.gds $(BUILD)/gds/pair_*.gds $(BUILD)/gds/strip_*.gds
 
-.PHONY: all install build config views test rings signoff pending bench method sizing clean
+.PHONY: all install build merged config views test rings signoff pending bench method sizing clean
 
 all: install build config views
 
@@ -16,6 +16,11 @@ install:
 
 build:
 	$(PYTHON) -m tidal_prims.cli build --out $(BUILD)
+
+# Magic's extraction of the SOA array with its parallel fingers merged, which signoff/integrator1.toml simulates
+merged: build
+	signoff extract -D merged= signoff/integrator1.toml soa_array
+	$(PYTHON) -m tidal_prims.cli merge build/extracted/soa_array.spice $(BUILD)/merged/soa_array.spice
 
 # Write the cell list that signoff/prims.toml includes
 config:
@@ -36,7 +41,7 @@ pending:
 	@grep -v '^#' signoff/pending | sed 's/^/  /'
 
 # Run both configurations, then fail if either failed
-signoff: build
+signoff: merged
 	@status=0; \
 	signoff run signoff/prims.toml || status=1; \
 	signoff run signoff/integrator1.toml || status=1; \

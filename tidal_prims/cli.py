@@ -84,6 +84,16 @@ def sizing_command(args, parser):
     print(f"wrote {args.out}")
 
 
+def merge_command(args, parser):
+    from .merge import MergeError, merge_file
+
+    try:
+        before, after = merge_file(args.source, args.target)
+    except MergeError as error:
+        raise DesignError(str(error)) from error
+    print(f"merged {args.source}: {before} fingers into {after} devices in {args.target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tidal-prims")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -108,6 +118,10 @@ def main(argv=None):
     sizing.add_argument("--ntf", default="method/ntf.toml")
     sizing.add_argument("--out", default="sizing/integrator1.toml")
     sizing.set_defaults(run=sizing_command)
+    merge = commands.add_parser("merge", help="merge the parallel MOS fingers of an extracted netlist")
+    merge.add_argument("source")
+    merge.add_argument("target")
+    merge.set_defaults(run=merge_command)
     args = parser.parse_args(argv)
 
     # Bad input gives one line and exit code 2, as argparse does
