@@ -67,8 +67,8 @@ def test_unit_devices():
     assert by_name["MSTAGE2"].nets == ("VOUT", "STAGE1", "VSS", "VSS")
     assert by_name["MSTAGE2"].m == SOA_UNIT.stage2.fingers
     assert by_name["MSTAGE2DUMMY"].shorted and by_name["MSTAGE2DUMMY"].m == 2
-    assert by_name["CC"].nets == ("ZERO", "VOUT")
-    assert by_name["RZ"].nets == ("ZERO", "CMILLER", "VSS")
+    assert by_name["CC"].nets == ("ZERO", "CMILLER")
+    assert by_name["RZ"].nets == ("ZERO", "STAGE1", "VSS")
     assert by_name["STRIP"].connections == soa.STRIP_PORTS
 
 
@@ -118,13 +118,14 @@ def test_units_of_a_bit_share_its_enables():
             assert item.connections == ("VCM", "VG", "VOUT", "VBP", f"ON{bit}", f"OFF{bit}", "VDDA", "VSS")
 
 
-def test_strip_keeps_the_library_switches_but_the_miller_one():
+def test_strip_keeps_the_library_switches_but_the_miller_ones():
     switches = {switch.name: switch for switch in SOA_UNIT.strip.switches}
     library = {switch.name: switch for switch in CELLS["strip_soa_unit"].switches}
 
-    assert set(switches) == set(library)
-    assert all(switches[name] == library[name] for name in set(switches) - {"MILLER"})
-    assert (switches["MILLER"].terminals, switches["MILLER"].enable) == (("CMILLER", "STAGE1"), "ENB")
+    assert set(switches) == set(library) - {"MILLER"} | {"MILLER_N", "MILLER_P"}
+    assert all(switches[name] == library[name] for name in set(library) - {"MILLER"})
+    assert (switches["MILLER_N"].terminals, switches["MILLER_N"].enable) == (("VOUT", "CMILLER"), "EN")
+    assert (switches["MILLER_P"].terminals, switches["MILLER_P"].enable) == (("VOUT", "CMILLER"), "ENB")
 
 
 # Enable logic, switch by switch
@@ -411,12 +412,14 @@ def test_enable_pmos_of_1um_is_accepted():
 def enable_deck(corner):
     vdd = {"tt": 1.2, "ss": 1.08, "ff": 1.32}[corner]
     strip = SOA_UNIT.strip
-    loads = [f"xload{index} pgate vbp mirror stage1 cmiller on off vdda 0 {strip.name}" for index in range(16)]
+    nets = {"EN": "on", "ENB": "off", "VSS": "0"}
+    ports = " ".join(nets.get(port, port.lower()) for port in strip.circuit().ports)
+    loads = [f"xload{index} {ports} {strip.name}" for index in range(16)]
     return "\n".join([
         f"enable gates at {corner}", runs.header(corner), ".include cells.spice", f"vdda vdda 0 {vdd}",
         f"vpin pin 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0)",
         f"vpgate pgate 0 {vdd / 2}", f"vvbp vbp 0 {vdd / 2}", "vmirror mirror 0 0.5", "vstage1 stage1 0 0.6",
-        "vcmiller cmiller 0 0.6", f"xgates pin on off vdda 0 {SOA_ARRAY.enable_name}", *loads,
+        "vcmiller cmiller 0 0.4", "vvout vout 0 0.4", f"xgates pin on off vdda 0 {SOA_ARRAY.enable_name}", *loads,
         ".control", "tran 20p 100n",
         f"let low = {vdd / 2}", "let both = (v(on) lt low) and (v(off) lt low)",
         "let overlap = 1e12*integ(both)", "let overlap_ps = overlap[length(overlap) - 1]", "print overlap_ps",

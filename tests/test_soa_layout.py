@@ -179,8 +179,8 @@ def test_capacitor_keeps_foreign_metal_away(unit):
     assert capm.count() == 1
     plate = capm.bbox()
     zero = nets.at("met4", (plate.center().x, plate.center().y))
-    vout = nets.at("met3", (plate.center().x, plate.bottom - RULES["capm.3"] // 2))
-    assert zero != vout
+    cmiller = nets.at("met3", (plate.center().x, plate.bottom - RULES["capm.3"] // 2))
+    assert zero != cmiller
 
     # Every piece of metal 3 and metal 4 near the capacitor belongs to one of its plates
     near = db.Region(plate.enlarged(RULES["capm.11"], RULES["capm.11"]))
@@ -189,7 +189,7 @@ def test_capacitor_keeps_foreign_metal_away(unit):
         for piece in pieces.each():
             inside = piece.bbox().center()
             assert piece.inside(inside)
-            assert nets.at(metal, (inside.x, inside.y)) in (zero, vout), (metal, piece.bbox())
+            assert nets.at(metal, (inside.x, inside.y)) in (zero, cmiller), (metal, piece.bbox())
 
 
 @pytest.mark.parametrize("variant", [
@@ -198,18 +198,19 @@ def test_capacitor_keeps_foreign_metal_away(unit):
     {"rz_l": 30.0},
 ], ids=["sources_in_two_rows", "wide_pair", "long_resistor"])
 def test_capacitor_plates_join_their_nets_in_other_floorplans(variant):
-    # The capacitor lies beyond the sources' VOUT track, or the resistor's ZERO end beyond the capacitor
+    # The capacitor lies beyond the strip's CMILLER track, or the resistor's ZERO end beyond the capacitor
     unit = dataclasses.replace(SOA_UNIT, name="soa_variant", **variant)
     print(f"drawing a unit with {', '.join(variant)} changed")
     canvas = unit.layout()
     nets = Nets(canvas)
     plate = db.Region(canvas.cell.begin_shapes_rec(canvas.index("capm"))).bbox()
     zero = nets.at("met4", (plate.center().x, plate.center().y))
-    vout = nets.at("met3", (plate.center().x, plate.bottom - RULES["capm.3"] // 2))
+    cmiller = nets.at("met3", (plate.center().x, plate.bottom - RULES["capm.3"] // 2))
 
-    assert vout == nets.at("met4", centre(pin_box(canvas, "VOUT")))
-    assert zero != vout
+    assert cmiller != nets.at("met4", centre(pin_box(canvas, "VOUT")))
+    assert zero != cmiller
     assert nets.reaches("met4", (plate.center().x, plate.center().y), "licon")
+    assert nets.reaches("met3", (plate.center().x, plate.bottom - RULES["capm.3"] // 2), "licon")
 
 
 def test_unit_pins_are_separate_nets(unit):
@@ -432,6 +433,6 @@ def test_miller_fault_patch_shorts_the_capacitor(tmp_path):
     nets = Nets(canvas)
     plate = db.Region(canvas.cell.begin_shapes_rec(canvas.index("capm"))).bbox()
     zero = nets.at("met4", (plate.center().x, plate.center().y))
-    vout = nets.at("met3", (plate.center().x, plate.bottom - RULES["capm.3"] // 2))
+    cmiller = nets.at("met3", (plate.center().x, plate.bottom - RULES["capm.3"] // 2))
 
-    assert zero == vout
+    assert zero == cmiller

@@ -8,7 +8,7 @@ from ..primitives.common import check_name
 from ..tech import KIT, DesignError, capacitor, check_kit, device, refusal, resistor, to_nm
 
 UNIT_PORTS = ("VCM", "VG", "VOUT", "VBP", "EN", "ENB", "VDDA", "VSS")
-STRIP_PORTS = ("PGATE", "VBP", "MIRROR", "STAGE1", "CMILLER", "EN", "ENB", "VDDA", "VSS")
+STRIP_PORTS = ("PGATE", "VBP", "MIRROR", "STAGE1", "VOUT", "CMILLER", "EN", "ENB", "VDDA", "VSS")
 ENABLE_PORTS = ("E", "EN", "ENB", "VDDA", "VSS")
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
@@ -63,8 +63,9 @@ class SoaUnit:
 
     The PMOS pair takes VG on side A and VCM on side B. The NMOS load mirrors side A (its diode, MIRROR) into
     side B (STAGE1). The PMOS sources share PGATE: branch 0 is the tail, branch 1 the second stage's source.
-    The NMOS second stage drives VOUT from STAGE1. Miller branch: VOUT, the MIM (bottom plate on VOUT), the
-    nulling resistor and the strip's Miller switch to STAGE1.
+    The NMOS second stage drives VOUT from STAGE1. Miller branch: VOUT, the strip's Miller switch, the MIM
+    (bottom plate on the switch's side, CMILLER), and the nulling resistor from ZERO to STAGE1. The switch
+    sits on the VOUT side, so an off unit leaves only the switch's own diffusion on VOUT.
     """
     name: str
     pair: Pair
@@ -124,9 +125,9 @@ class SoaUnit:
             Instance("SOURCES", self.sources.circuit(), ("PGATE", "TAIL", "VOUT", "VDDA")),
             Mos("MSTAGE2", N, "VOUT", "STAGE1", "VSS", "VSS", w, l, self.stage2.fingers),
             Mos("MSTAGE2DUMMY", N, "VSS", "VSS", "VSS", "VSS", w, l, 2),
-            Mim("CC", "cap_mim_m3_1", "ZERO", "VOUT", to_nm(self.cc_w, self.name, "cc_w"),
+            Mim("CC", "cap_mim_m3_1", "ZERO", "CMILLER", to_nm(self.cc_w, self.name, "cc_w"),
                 to_nm(self.cc_l, self.name, "cc_l")),
-            Resistor("RZ", self.rz_kind, "ZERO", "CMILLER", "VSS", to_nm(self.rz_l, self.name, "rz_l")),
+            Resistor("RZ", self.rz_kind, "ZERO", "STAGE1", "VSS", to_nm(self.rz_l, self.name, "rz_l")),
             Instance("STRIP", self.strip.circuit(), STRIP_PORTS),
         )
         return Subcircuit(self.name, self.ports, devices)
@@ -422,26 +423,28 @@ class SoaArray:
         return draw_array(self)
 
 
-# Power-down switches, equal to the library's strip_soa_unit
-UNIT_STRIP = Strip("strip_soa_unit", (
+# Power-down switches. The Miller switch is a transmission gate on the VOUT side, because VOUT swings to within
+# 0.15 V of either rail.
+UNIT_STRIP = Strip("soa_strip", (
     Switch("PASS_N", N, 0.42, 4, 0.35, ("PGATE", "VBP"), "EN"),
     Switch("PASS_P", P, 0.42, 4, 1.0, ("PGATE", "VBP"), "ENB"),
     Switch("PULL_UP", P, 0.42, 4, 1.0, ("PGATE", "VDDA"), "EN"),
     Switch("PULL_MIRROR", N, 0.42, 4, 0.35, ("MIRROR", "VSS"), "ENB"),
     Switch("PULL_STAGE1", N, 0.42, 4, 0.35, ("STAGE1", "VSS"), "ENB"),
-    Switch("MILLER", P, 3.0, 8, 0.35, ("CMILLER", "STAGE1"), "ENB"),
+    Switch("MILLER_N", N, 2.0, 4, 0.35, ("VOUT", "CMILLER"), "EN"),
+    Switch("MILLER_P", P, 2.0, 4, 0.35, ("VOUT", "CMILLER"), "ENB"),
 ))
 
 SOA_UNIT = SoaUnit(
     name="soa_unit",
-    pair=Pair("soa_pair", 2.0, 0.4, 16),
+    pair=Pair("soa_pair", 1.5, 0.65, 16),
     load=Mirror("soa_load", N, 0.5, 0.5, 4, (1, 1)),
-    sources=Mirror("soa_sources", P, 1.5, 1.0, 8, (1, 5), diode=False),
-    stage2=Fingers(1.0, 0.5, 20),
-    cc_w=11.5,
-    cc_l=11.5,
+    sources=Mirror("soa_sources", P, 1.5, 1.0, 8, (1, 7), diode=False),
+    stage2=Fingers(1.0, 0.5, 28),
+    cc_w=15.5,
+    cc_l=10.0,
     rz_kind="res_high_po_0p69",
-    rz_l=14.0,
+    rz_l=28.0,
     strip=UNIT_STRIP,
 )
 

@@ -32,7 +32,7 @@ BUS_START = 500
 
 # Columns of the high-impedance and input nets keep this far from their neighbours
 QUIET_SPACE = 700
-QUIET = ("VG", "VCM", "STAGE1", "MIRROR", "ZERO")
+QUIET = ("VG", "VCM", "STAGE1", "MIRROR", "ZERO", "CMILLER")
 
 # Pins of the dummy unit and the rails that hold it off
 TIED = {"VCM": "VSS", "VG": "VSS", "VOUT": "VSS", "VBP": "VDDA", "EN": "VSS", "ENB": "VDDA"}
@@ -175,7 +175,7 @@ def second_stage(unit):
 
 
 def nulling_resistor(unit):
-    """The nulling resistor as one segment between two shorted dummies in a p-tap ring: N0 is ZERO, N1 CMILLER."""
+    """The nulling resistor as one segment between two shorted dummies in a p-tap ring: N0 is ZERO, N1 STAGE1."""
     kind = resistor(unit.rz_kind, unit.name)
     return ResArray(f"{unit.name}_rz", 1, kind.w / 1000, unit.rz_l).layout()
 
@@ -219,13 +219,13 @@ def draw_unit(unit, tied=None):
     stage2_dy = load_dy + first(load, "D1").y1 - first(stage2, "STAGE1").y1
     lowest = min(0, load_dy, stage2_dy)
 
-    # Place the strip at the bottom, with the nulling resistor turned beside it, CMILLER on the strip's track
+    # Place the strip at the bottom, with the nulling resistor turned beside it, its STAGE1 end on the strip's track
     parts = {"strip": Part(Box(EDGE, 0, EDGE + strip.bbox().width, strip.bbox().height),
                            canvas.paste(strip, db.Trans(EDGE, 0)))}
-    cmiller = parts["strip"].track("CMILLER")
+    stage1 = parts["strip"].track("STAGE1")
     n0, n1 = first(rz, "N0"), first(rz, "N1")
     rz_width, rz_height = rz.bbox().width, rz.bbox().height
-    rz_y = middle(cmiller) - (n1.x1 + n1.x2) // 2
+    rz_y = middle(stage1) - (n1.x1 + n1.x2) // 2
     rz_right = max(capm_x + cc_w // 4 + (n0.y1 + n0.y2) // 2, parts["strip"].box.x2 + GAP + rz_height)
     parts["rz"] = Part(Box(rz_right - rz_height, rz_y, rz_right, rz_y + rz_width),
                        canvas.paste(rz, db.Trans(db.Trans.R90, rz_right, rz_y)))
@@ -245,15 +245,15 @@ def draw_unit(unit, tied=None):
     risers.keep_out(bottom, RISER_SPACE, "capm")
     right = max(max(part.box.x2 for part in parts.values()), bottom.x2) + EDGE
 
-    # Join the top row's tracks straight across, and CMILLER from the strip to the resistor
+    # Join the top row's tracks straight across, and STAGE1 from the strip to the resistor
     track = lambda part, net: parts[part].track(net)
     bridge(canvas, track("pair", "DA"), track("load", "D0"))
     bridge(canvas, track("pair", "DB"), track("load", "D1"))
     bridge(canvas, track("load", "D1"), track("stage2", "STAGE1"))
     head = track("rz", "N1")
     head_x = snap_down((head.x1 + head.x2) // 2)
-    canvas.rect("met2", Box(cmiller.x2 - TRACK_WIDTH, cmiller.y1, head_x + TRACK_WIDTH // 2, cmiller.y2))
-    canvas.via(head_x, middle(cmiller), "met1", "met2")
+    canvas.rect("met2", Box(stage1.x2 - TRACK_WIDTH, stage1.y1, head_x + TRACK_WIDTH // 2, stage1.y2))
+    canvas.via(head_x, middle(stage1), "met1", "met2")
 
     # Lay the buses across the unit above the strip's enable tracks
     buses, y = {}, track("strip", "EN").y2 + BUS_START
@@ -282,11 +282,17 @@ def draw_unit(unit, tied=None):
     canvas.rect("met4", Box(entry - STUB_WIDTH // 2, via_y - STUB_WIDTH // 2, entry + STUB_WIDTH // 2,
                             top.y1 + STUB_WIDTH))
 
-    # Drop the bottom plate and the second stage's drains onto the sources' VOUT track, or else onto the bus
+    # Extend the strip's CMILLER track under the capacitor and drop the bottom plate onto it
+    cmiller = track("strip", "CMILLER")
+    reach = bottom.x2 - RISER_WIDTH
+    canvas.rect("met2", Box(cmiller.x2 - TRACK_WIDTH, cmiller.y1, reach, cmiller.y2))
+    risers.column("CMILLER", [(bottom.y1 + RISER_WIDTH, "met3", span(bottom)),
+                              (middle(cmiller), "met2", (bottom.x1 + RISER_WIDTH, reach - RISER_WIDTH // 2))],
+                  prefer=bottom.x2, through=("capm",))
+
+    # Drop the second stage's drains onto the sources' VOUT track, or else onto the bus
     d1 = track("sources", "D1")
     vout_bus = stop(buses[tied.get("VOUT", "VOUT")], "met4")
-    risers.first_column("VOUT", (bottom.y1 + RISER_WIDTH, "met3", span(bottom)), [stop(d1), vout_bus],
-                        prefer=bottom.x2, through=("capm",))
     risers.first_column("VOUT", stop(track("stage2", "VOUT")), [stop(d1), vout_bus])
     to_bus("VOUT", d1)
 
@@ -298,9 +304,11 @@ def draw_unit(unit, tied=None):
     to_bus("VDDA", track("strip", "VDDA"))
     to_bus("VSS", track("strip", "VSS"))
     to_bus("VBP", track("strip", "VBP"))
+    to_bus("VOUT", track("strip", "VOUT"))
     ring = track("rz", "VSS")
     side = snap_down((ring.x1 + ring.x2) // 2)
-    ring_y = min(max(middle(buses["VSS"]), ring.y1 + RISER_WIDTH), ring.y2 - RISER_WIDTH)
+    # Keep the via's pad clear of the ring's corners, where a pad wider than the ring leaves a notch
+    ring_y = min(max(middle(buses["VSS"]), ring.y1 + 2 * RISER_WIDTH), ring.y2 - 2 * RISER_WIDTH)
     risers.column("VSS", [(ring_y, "met1", (side, side)), stop(buses["VSS"], "met4")])
 
     # Bring EN and ENB down to the unit's lower edge
