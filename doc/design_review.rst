@@ -9,9 +9,10 @@ treat every number below as an estimate until the benches confirm it. The plan
 was changed as each fix says. Two further cases, R17 and R18, were found later
 by reading the plan and the specification, without simulation.
 
-Only the layout primitives (guard ring, mirror, common-centroid pair, switch
-strip, MIM array and res_high_po array) are built so far. For every other part the table names the specification row or
-the planned test that will cover the finding, and marks it not built yet. A row
+The layout primitives (guard ring, mirror, common-centroid pair, switch strip,
+MIM array and res_high_po array) and the SOA unit and array are built so far.
+For every other part the table names the specification row or the planned
+test that will cover the finding, and marks it not built yet. A row
 is named by configuration, check and row, so ``integrator1:spec:phase_margin``
 is the phase_margin row of the integrator1 configuration.
 
@@ -58,7 +59,10 @@ Findings
        switch, because a transmission gate moves from 85 kOhm to 3.5 kOhm
        over the corners.
      - ``integrator1:spec:phase_margin`` at every unit count from 1 to 31,
-       with the off units in place. Not built yet.
+       with the off units in place, is met on the extracted array: 56.7
+       degrees at worst (ff, 1.08 V, 15 units), 57.3 degrees with one unit
+       (``signoff sim`` of the loop bench at 0c5d1dd, 2026-12-20). The
+       extracted load is far above this finding's estimate (R33).
    * - R3
      - Off capacitor bits tied to VCM hang 7.7 pF (tt) to 9.8 pF (ss)
        between VOUT and VCM at the UMTS code. With one unit on, the block's
@@ -78,7 +82,10 @@ Findings
        0.4 V and a long, wide tail. Until the generator exists, the
        testbenches feed IBIAS scaled as 1/R^2 for the corner.
      - ``integrator1:spec:gbw`` at ss and 1.08 V, against the specification's
-       40 MHz limit. Not built yet.
+       40 MHz limit, misses with 35.0 MHz (36.4 MHz at 1.2 V) on the extracted
+       array (``signoff sim`` at 0c5d1dd, 2026-12-20). The 1/R^2 bias of the
+       benches moves the pair's gm by 1.77 times from ss to ff, because the
+       pair works in weak inversion. See R33 for why Cc cannot come down.
    * - R5
      - A 1 um CMOS capacitor switch at VG = 0.54 V measured 178 kOhm at ss and
        1.08 V. At the UMTS code its time constant reaches 57 percent of the
@@ -136,10 +143,12 @@ Findings
      - The CI budget is kept in CPU minutes from runs on the first extracted
        array. Runs are kept short without dropping a point (a committed
        .nodeset, about 30 AC points, step-bounded transients).
-     - A whole CI run timed on two cores before each bench is added. On the
-       extracted array a loop run took about 35 s on 2026-12-20, so the loop
-       bench is kept out of ``signoff/integrator1.toml`` until its runs are
-       short; the leak and op benches (18 runs) are in.
+     - A whole CI run timed on two cores before each bench is added. On
+       Magic's extraction a loop run took about 25 s, nearly all of it spent
+       reading the netlist. On the merged netlist (R32) it takes about 2 s,
+       and the loop bench's 315 runs took 10.9 CPU minutes (user and system) for the first-pass
+       unit (``signoff sim -j 2``, 5 min 45 s on two cores, 2026-12-20). The
+       loop bench is now in ``signoff/integrator1.toml``.
    * - R10
      - VBP is referenced to VDDB while the unit sources sit on VDDA. A 7 mV
        drop on VDDA with 31 units on costs about 8 percent of the unit
@@ -399,3 +408,37 @@ Findings
        refusal keeps that rule safe. Taking the smallest of the modes' own
        R_int1 would remove the window.
      - ``tests/test_sizing.py::test_r_int1_too_noisy_for_another_mode_is_refused``.
+   * - R32
+     - Magic's extraction of the array holds 5,788 fingers, and ngspice
+       builds the kit's models once per instance, so a loop run takes about
+       25 s and 2 GB and the loop rows and their faults would run for hours.
+       Merging parallel fingers into devices with m is exact at a corner, but
+       each finger of the kit's models draws its own mismatch sample, so a
+       merged netlist understates the spread of a row with samples.
+     - serious
+     - ``tidal-prims merge`` joins fingers with the same nets, kind and size
+       and keeps their summed junction area and perimeter.
+       ``signoff/integrator1.toml`` simulates the merged netlist of the
+       array, which has no row with samples. A row with samples on the array
+       or the block must use Magic's netlist.
+     - ``tests/test_merge.py`` (a merged netlist's currents and admittances
+       within 1e-6 of its fingers in ngspice, parallel and swapped fingers,
+       garbled input refused). On the first-pass array the loop figures
+       agreed to 5 digits in DC gain and 0.006 percent in GBW (tt, 1.2 V,
+       8 units, 2026-12-20).
+   * - R33
+     - With every unit off, the extracted array holds 3.87 pF on VOUT and
+       1.93 pF on VG (about 190 fF a unit), against the plan's 1.5 pF for
+       the 30 off units. About 60 percent is wiring. In unity feedback one
+       unit drives nearly 7 pF, its second pole sits near 20 MHz, and every
+       Cc and Rz that keeps 55 degrees with one unit leaves the GBW at ss
+       under 40 MHz. Found on the extraction, AC run of the merged netlist
+       at 1 MHz.
+     - serious
+     - Not fixed. The Miller switch was moved to the VOUT side as a
+       transmission gate, and Cc and Rz were chosen for the margin. The next
+       step is less wiring on VOUT and VG in the unit and fewer devices on
+       VOUT.
+     - ``integrator1:spec:gbw`` (open, 35.0 MHz at ss and 1.08 V) and
+       ``integrator1:spec:phase_margin`` (met); the seven attempts in the
+       user guide of the SOA array.

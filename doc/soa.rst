@@ -5,10 +5,11 @@ The first integrator's amplifier is an array of switchable op-amp (SOA) units,
 as Section 3.4 of "A Design Methodology for Fully Reconfigurable Delta-Sigma
 Data Converters" describes. Each unit is a two-stage Miller amplifier that
 turns off by pulling every gate, and bit k of the 5-bit array turns on 2^k
-units. This page describes the first pass of the unit and the array. Both are
-drawn and pass DRC, LVS and extraction, and the array's off current meets the
-specification. The loop rows (DC gain, GBW and phase margin) are not met yet,
-and their bench is not yet in sign-off (see Open items).
+units. Both cells pass DRC, LVS and extraction. On the extracted array the DC
+gain, the phase margin and the off current meet the specification, and the
+GBW with 8 units misses it at ss (35.0 MHz at 1.08 V against 40 MHz). The
+sections below give the sizing, the measured figures and the attempts behind
+the GBW miss.
 
 Unit
 ----
@@ -16,18 +17,23 @@ Unit
 .. figure:: cells/soa_unit.png
    :width: 90%
 
-   soa_unit, 70.88 um x 40.33 um
+   soa_unit, 88.52 um x 39.12 um
 
 ``SoaUnit`` in ``tidal_prims/blocks/soa.py`` is built from the library's
 primitives. The PMOS common-centroid pair takes VG on side A and VCM on side
 B. The NMOS mirror load mirrors side A (its diode, MIRROR) into side B
 (STAGE1). A PMOS mirror with its gate as a port (PGATE) holds the tail in
 branch 0 and the second stage's source in branch 1. The NMOS second stage
-drives VOUT from STAGE1. The Miller branch runs from VOUT through the MIM
-capacitor (bottom plate on VOUT), the res_high_po nulling resistor and the
-strip's Miller switch to STAGE1. The switch strip pulls PGATE to VDDA, MIRROR
-and STAGE1 to VSS, opens the pass switch from VBP and the Miller switch when
-EN is low.
+drives VOUT from STAGE1.
+
+The Miller branch runs from VOUT through the Miller switch, a transmission
+gate in the unit's strip, to CMILLER, then through the MIM capacitor (bottom
+plate on CMILLER, top plate on ZERO) and the res_high_po nulling resistor to
+STAGE1. The gate sits on the VOUT side so that an off unit leaves only the
+gate's own diffusion on VOUT. It is a transmission gate because VOUT swings to
+within 0.15 V of either rail. When EN is low the strip pulls PGATE to VDDA and
+MIRROR and STAGE1 to VSS, and opens the pass switch from VBP and the Miller
+gate.
 
 .. list-table:: Ports of ``.subckt soa_unit VCM VG VOUT VBP EN ENB VDDA VSS``
    :header-rows: 1
@@ -54,29 +60,64 @@ EN is low.
      - metal 4 bus
      - supply and ground
 
-.. list-table:: First-pass sizes (``SOA_UNIT``)
+.. list-table:: Sizes (``SOA_UNIT``)
    :header-rows: 1
 
    * - Part
      - Size
+     - Reason
    * - input pair (soa_pair)
-     - PMOS, 16 fingers of 2 um x 0.4 um a side
+     - PMOS, 16 fingers of 1.5 um x 0.65 um a side
+     - L of 0.65 um raises the pair's VSG and its output resistance, which
+       keeps the pair in saturation at ff and gives the DC gain 2.5 dB of
+       margin
    * - load (soa_load)
      - NMOS 1:1, 4 fingers of 0.5 um x 0.5 um a branch
+     - sets MIRROR near the second stage's VGS
    * - sources (soa_sources)
-     - PMOS 1:5, 8 fingers of 1.5 um x 1 um a unit (tail 8, second stage 40)
+     - PMOS 1:7, 8 fingers of 1.5 um x 1 um a unit (tail 8, second stage 56)
+     - L of 1 um for the off current (review row R1), 7 times the tail
+       current in the second stage for its gm
    * - second stage
-     - NMOS, 20 fingers of 1 um x 0.5 um
+     - NMOS, 28 fingers of 1 um x 0.5 um
+     - the same current density as the load, so that STAGE1 sits at MIRROR
    * - Miller capacitor
-     - cap_mim_m3_1, 11.5 um x 11.5 um
+     - cap_mim_m3_1, 15.5 um x 10 um
+     - with Rz, the largest GBW at ss that keeps 55 degrees with one unit
    * - nulling resistor
-     - res_high_po_0p69, 14 um
+     - res_high_po_0p69, 28 um
+     - puts the zero near the crossing with one unit on
    * - switch strip
-     - strip_soa_unit of the library
+     - soa_strip: the switches of the library's strip_soa_unit, with the
+       Miller switch replaced by a transmission gate of 4 fingers of 2 um x
+       0.35 um a side
+     - closes the Miller branch over the whole output swing
 
 Every PMOS that holds VDDA on its source while the unit is off (the sources,
 the pull-up and the PMOS of the pass switch) has L of 1 um, as review row R1
 asks. ``tests/test_soa_circuit.py`` holds this on the flattened netlist.
+
+How the sizes were reached
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1.08 V the tail and the pair share VDDA minus the second stage's VGS,
+about 0.46 V at ss and 0.48 V at ff. The pair needs about 0.2 V of VSD at ff
+for the DC gain, and the tail loses current below about 0.2 V, so the loop
+gain at 1.08 V is 2 to 3 dB below that at 1.32 V, and the GBW at ss falls by
+13 percent from 1.32 V to 1.08 V.
+
+The plan assumed that the 30 off units load the output with about 1.5 pF. On
+the extracted array, with every unit off, VOUT carries 3.87 pF and VG 1.93 pF
+(an AC run of the merged netlist at 1 MHz, 2026-12-20), about 190 fF a unit.
+About 60 percent of it is wiring: 2.5 pF on VOUT and 1.1 pF on VG in the
+extraction's coupling capacitors. In unity feedback VG and VOUT are one node,
+so one unit drives nearly 7 pF, and its second pole lies near 20 MHz with a
+second-stage gm of about 1 mS. Raising gm2 by 43 percent moved the margin by
+under one degree, because the larger devices add their own load. The nulling
+resistor is therefore set to place the zero near that pole. The zero does not
+move with the unit count while the crossing does, so a large Rz lifts the
+loop gain into a shelf above the zero at high unit counts. The chosen Rz and
+Cc keep 55 degrees from 1 to 31 units.
 
 Array
 -----
@@ -84,7 +125,7 @@ Array
 .. figure:: cells/soa_array.png
    :width: 90%
 
-   soa_array, 635.21 um x 193.32 um
+   soa_array, 776.33 um x 188.48 um
 
 ``SoaArray`` places 31 units and one dummy unit in a 4 x 8 grid. Bit k turns
 on 2^k units, which are placed point-symmetrically about the grid's centre.
@@ -105,56 +146,139 @@ spines on both sides, so the wiring of VOUT and VG is symmetric.
    * - VDDA, VSS
      - supply and ground
 
-The extraction gives VOUT 2.13 pF of wiring and VG 1.01 pF over the whole
-array (65.5 fF and 30.4 fF a unit, from ``signoff extract`` of 2026-12-20).
+Simulating the extracted array
+------------------------------
+
+Magic writes one device for every finger, 5,788 of them for the array. The
+kit's MOS models are built once per instance, so ngspice takes about 20 s and
+2 GB to read that netlist. ``make merged`` runs ``signoff extract`` and then
+``tidal-prims merge``, which joins parallel fingers (same nets, kind and size)
+into one device with m and the fingers' summed junction area and perimeter,
+and keeps every other line. The merged netlist has 539 devices and a loop run
+takes about 2 s. ``signoff/integrator1.toml`` names it as the array's
+``extracted`` netlist, so every corner run simulates it. It gives the same
+loop figures as Magic's own netlist (49.236 dB against 49.236 dB and 41.4866
+against 41.4889 MHz at tt, 1.2 V and 8 units, first-pass unit, 2026-12-20),
+and ``tests/test_merge.py`` holds currents and AC admittances of a merged
+netlist to 1e-6 of its fingers. Because each finger of the kit's models draws
+its own mismatch sample, a row with samples on the array must use Magic's
+netlist (review row R32).
 
 Measured figures
 ----------------
 
-``signoff run signoff/integrator1.toml`` of 2026-12-20 passed DRC, LVS, PEX
-and LEF of both cells and caught the shorted-Miller fault in LVS. Its benches
-feed VBP from a PMOS diode whose current follows 1/R^2 of a res_high_po sense
-segment (review row R4).
+The benches feed VBP from a PMOS diode whose current follows 1/R^2 of a
+res_high_po sense segment (review row R4). The loop bench
+(``benches/loop.sp`` with ``benches/loop_gain.py``) measures the loop gain with
+a Tian probe in unity feedback into 1 pF with every off unit in place. The
+leak bench holds VOUT and VG at 0.4 V with every unit off. The op bench shares
+the supply current over the 8 units on. The figures below come from
+``signoff sim -j 4 signoff/integrator1.toml loop leak op`` at commit 0c5d1dd
+on 2026-12-20, on the merged extraction. Each range runs over the unit counts
+of the row (1 to 31 for the phase margin, 1, 8 and 31 for the DC gain, 8 for
+the GBW).
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - tt
-     - ss
-     - ff
-   * - array_off_current (leak.array_ua)
-     - 1 uA
-     - 0.037 to 0.041 uA
-     - 0.007 to 0.008 uA
-     - 0.343 to 0.376 uA
-   * - unit_current, stretch (op.unit_ua)
-     - 40 uA
-     - 59.9 to 62.2 uA
-     - 45.7 to 47.8 uA
-     - 82.9 to 85.7 uA
+   * - Row (limit)
+     - Corner
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - dc_gain (50 dB or more)
+     - tt / ss / ff
+     - 55.64 / 56.94 / 52.55 dB
+     - 56.74 / 57.79 / 54.19 dB
+     - 57.48 / 58.32 / 55.37 dB
+   * - gbw (40 MHz or more)
+     - tt / ss / ff
+     - 82.4 / **35.0** / 123.4 MHz
+     - 77.8 / **36.4** / 124.9 MHz
+     - 82.1 / 40.2 / 132.4 MHz
+   * - phase_margin, least (55 degrees or more)
+     - tt / ss / ff
+     - 62.5 / 66.9 / 56.7 degrees
+     - 60.8 / 64.1 / 58.0 degrees
+     - 60.3 / 63.6 / 57.3 degrees
+   * - array_off_current (1 uA or less)
+     - tt / ss / ff
+     - 0.047 / 0.008 / 0.446 uA
+     - 0.050 / 0.008 / 0.469 uA
+     - 0.052 / 0.009 / 0.491 uA
+   * - unit_current, stretch (40 uA or less)
+     - tt / ss / ff
+     - 79.5 / 60.5 / 110.2 uA
+     - 81.4 / 62.4 / 112.4 uA
+     - 82.9 / 63.8 / 114.2 uA
 
-Each range spans 1.08 to 1.32 V. The off current meets the specification and
-the plan's 0.5 uA budget at ff and 1.32 V. The unit current misses the
-stretch row, as the plan expected for a unit of 60 to 80 uA.
+The least phase margin is 56.7 degrees at ff, 1.08 V and 15 units. With one
+unit it is 57.3 degrees at ff and 1.32 V. The GBW of a corner is not a
+smooth function of the supply at tt, because above the zero the loop gain
+flattens near 0 dB and small changes move the crossing. The off current
+meets the plan's 0.5 uA budget at ff and 1.32 V with 2 percent to spare.
 
-The loop bench (``benches/loop.sp`` with ``benches/loop_gain.py``) measures
-the loop gain with a Tian probe in unity feedback into 1 pF. A partial sweep on
-the extracted array (the bench's own worktree, 2026-12-20) gave DC gains of
-43.1 dB (ff, 1.08 V) to 52.1 dB (ss, 1.32 V), a GBW with 8 units of 27.6 MHz
-at ss and 1.08 V, and a phase margin with one unit of 47.6 to 51.6 degrees.
-All three rows miss with these first-pass sizes.
+Attempts on the GBW row
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was built, extracted, merged and simulated with ``signoff sim``
+on 2026-12-20. The Cc and Rz sweeps ran the loop deck in ngspice on the merged
+netlist with the MIM width and the resistor length scaled (a scratch script,
+not in the repository).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - DC gain, least
+     - GBW, 8 units, ss, 1.08 V
+     - Phase margin, least
+   * - 1. First pass (pair 2 x 0.4 um, sources 1:5, stage 2 of 20 fingers,
+       Cc 11.5 x 11.5 um, Rz 14 um), all 315 points
+     - 43.1 dB
+     - 27.6 MHz
+     - 47.6 degrees
+   * - 2. Pair 1.5 x 0.65 um, sources 1:7, stage 2 of 28 fingers, Cc 10 x
+       10 um, Rz 10 um, 20 points
+     - 52.55 dB
+     - 32.2 MHz
+     - 36.3 degrees
+   * - 3. As 2 with the tail twice as wide (VBP diode fed 5 uA), 20 points
+     - 51.9 dB
+     - 32.3 MHz
+     - 33.3 degrees
+   * - 4. As 3 with the pair at 2 x 0.5 um, 20 points
+     - 48.0 dB
+     - 36.1 MHz
+     - 35.5 degrees
+   * - 5. As 2 with the second stage at 1:10 and 40 fingers, 20 points
+     - 52.55 dB
+     - 32.4 MHz
+     - 37.2 degrees
+   * - 6. As 2 with the Miller transmission gate on VOUT, Cc and Rz swept
+       (48 points a pair)
+     - 52.55 dB
+     - 29.4 to 56.6 MHz
+     - 57.0 to 48.8 degrees
+   * - 7. Chosen: 6 at Cc 15.5 x 10 um and Rz 28 um, all 315 points
+     - 52.55 dB
+     - 35.0 MHz
+     - 56.7 degrees
+
+Attempts 3 to 5 show that neither a wider tail, a shorter pair nor a larger
+second stage lifts the GBW at ss and 1.08 V without costing the DC gain or the
+margin. In attempt 6 the pairs that reach 40 MHz at ss and 1.08 V (Cc 15 x
+10 um with Rz 30 um gave 46.2 MHz) leave 52.4 degrees at ff, and the pairs that
+keep 55 degrees stay at 38.8 MHz or below. The GBW row therefore stays open
+with 35.0 MHz. Meeting it needs less load per off unit: the VOUT and VG wiring
+of the unit (tracks along the 56-finger source row and the metal 4 buses)
+and the devices on VOUT.
 
 Open items
 ----------
 
-- The unit must be sized again for the loop rows: at least 50 dB at ff, 40 MHz
-  at ss and 1.08 V with 8 units, and 55 degrees with one unit, with the
-  array's wiring on VOUT and VG. A faster unit also serves review row R28.
-- A loop run on the extracted array takes about 35 s, so the 315 runs of the
-  three loop rows are hours of CPU, over the CI budget (review row R9). The
-  bench enters ``signoff/integrator1.toml`` once its runs are short, with the
-  shorted-Miller fault entries on dc_gain and phase_margin.
-- The off-current budget is measured for the whole array only. Bode plots of
-  the loop gain at 1, 8 and 31 units are not drawn yet.
+- The GBW row misses at ss (35.0 MHz at 1.08 V, 36.4 MHz at 1.2 V). The next
+  step is a unit with less wiring on VOUT and VG, since the load of the off
+  units sets the one-unit margin that limits Cc. This also serves review row
+  R28.
+- The stretch row unit_current misses (60.5 to 114.2 uA against 40 uA).
