@@ -440,5 +440,21 @@ Findings
        step is less wiring on VOUT and VG in the unit and fewer devices on
        VOUT.
      - ``integrator1:spec:gbw`` (open, 35.0 MHz at ss and 1.08 V) and
-       ``integrator1:spec:phase_margin`` (met); the seven attempts in the
+       ``integrator1:spec:phase_margin`` (met); the nine attempts in the
        user guide of the SOA array.
+   * - R34
+     - The one-unit margin needs a nulling resistor that cancels the second
+       pole of one unit driving about 7 pF, so Rz is near CL/(Cc gm2) and
+       gm1 x Rz is near GBW/p2, above 1. With 8 or more units the second
+       pole rises with the count while the zero stays, and above the zero the
+       loop gain flattens near gm1 x Rz, close to 0 dB. The crossing then
+       lies far above gm1/Cc (241 MHz against 35.6 MHz on the schematic at
+       tt, 1.2 V and 8 units; 77.8 MHz on the extraction) and moves by a
+       factor of 3.8 over the corners. Such a pole-zero doublet also leaves a
+       slow tail in the step response. Found by the hand-calculation test.
+     - serious
+     - None yet. It needs less load per off unit (R33), or a compensation
+       that follows the unit count.
+     - ``tests/test_soa_benches.py::test_gbw_agrees_with_gm1_over_cc``, kept
+       as a listed miss (xfail). ``integrator1:spec:wake`` will show the tail
+       once the block is built.

@@ -8,8 +8,8 @@ turns off by pulling every gate, and bit k of the 5-bit array turns on 2^k
 units. Both cells pass DRC, LVS and extraction. On the extracted array the DC
 gain, the phase margin and the off current meet the specification, and the
 GBW with 8 units misses it at ss (35.0 MHz at 1.08 V against 40 MHz). The
-sections below give the sizing, the measured figures and the attempts behind
-the GBW miss.
+sections below give the sizing, the measured figures and the nine attempts
+behind the GBW miss.
 
 Unit
 ----
@@ -115,9 +115,10 @@ so one unit drives nearly 7 pF, and its second pole lies near 20 MHz with a
 second-stage gm of about 1 mS. Raising gm2 by 43 percent moved the margin by
 under one degree, because the larger devices add their own load. The nulling
 resistor is therefore set to place the zero near that pole. The zero does not
-move with the unit count while the crossing does, so a large Rz lifts the
-loop gain into a shelf above the zero at high unit counts. The chosen Rz and
-Cc keep 55 degrees from 1 to 31 units.
+move with the unit count while the crossing does, so with 8 or more units the
+loop gain flattens above the zero near gm1 x Rz, close to 0 dB, and the
+crossing lies well above gm1/Cc (review row R34). The chosen Rz and Cc keep 55
+degrees from 1 to 31 units, and gm1/(2 pi Cc) is 35.6 MHz at tt and 1.2 V.
 
 Array
 -----
@@ -264,10 +265,19 @@ not in the repository).
      - 52.55 dB
      - 35.0 MHz
      - 56.7 degrees
+   * - 8. As 7 with the second stage at 1:5 and 20 fingers, 20 points, then
+       Cc and Rz swept (48 points a pair)
+     - 52.55 dB
+     - 31.3 MHz, 34.3 to 56.8 MHz swept
+     - 55.5 degrees, 54.5 to 42.8 degrees swept
+   * - 9. As 7 with the second stage at 1:4 and 16 fingers, 20 points
+     - 52.55 dB
+     - 29.4 MHz
+     - 53.7 degrees
 
-Attempts 3 to 5 show that neither a wider tail, a shorter pair nor a larger
-second stage lifts the GBW at ss and 1.08 V without costing the DC gain or the
-margin. In attempt 6 the pairs that reach 40 MHz at ss and 1.08 V (Cc 15 x
+Attempts 3 to 5, 8 and 9 show that neither a wider tail, a shorter pair nor a
+larger or smaller second stage lifts the GBW at ss and 1.08 V without costing
+the DC gain or the margin. In attempt 6 the pairs that reach 40 MHz at ss and 1.08 V (Cc 15 x
 10 um with Rz 30 um gave 46.2 MHz) leave 52.4 degrees at ff, and the pairs that
 keep 55 degrees stay at 38.8 MHz or below. The GBW row therefore stays open
 with 35.0 MHz. Meeting it needs less load per off unit: the VOUT and VG wiring

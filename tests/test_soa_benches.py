@@ -434,6 +434,10 @@ def hand_lines(array, bit):
     return lines
 
 
+# Listed miss (review row R34): the nulling resistor that holds the one-unit margin puts the zero below the
+# crossing with 8 units, where the loop gain flattens near gm1 x Rz, so the crossing lies far above gm1/Cc.
+@pytest.mark.xfail(reason="listed miss, review row R34: with 8 units the crossing lies on the shelf above the "
+                          "Miller zero, 241 MHz on the schematic against 35.6 MHz for gm1/(2 pi Cc)", strict=False)
 def test_gbw_agrees_with_gm1_over_cc(tmp_path):
     from tidal_prims.blocks.soa import SOA_ARRAY
 

@@ -2,7 +2,7 @@
 
 tidal-prims is a Python library of SKY130 layout primitives for reconfigurable continuous-time delta-sigma modulators. You describe a primitive once, as a frozen dataclass, and get its SPICE netlist, GDS layout and LEF abstract from that one description. The netlist and the drawing take the same field values, so LVS proves that the layout holds exactly the devices and connections that the circuit declares.
 
-The library holds six primitives: the guard ring, the current mirror with dummies, the common-centroid pair, the power-down switch strip, the binary MIM capacitor array and the binary res_high_po array. `tidal-prims method` and `tidal-prims sizing` carry out the design methodology, from the mode table to the first integrator's array sizes (`method/ntf.toml`, `sizing/integrator1.toml`). The first block, the switchable op-amp unit and its 5-bit array, is drawn in a first pass. `signoff/pending` lists every part and specification row that is not built or not met yet.
+The library holds six primitives: the guard ring, the current mirror with dummies, the common-centroid pair, the power-down switch strip, the binary MIM capacitor array and the binary res_high_po array. `tidal-prims method` and `tidal-prims sizing` carry out the design methodology, from the mode table to the first integrator's array sizes (`method/ntf.toml`, `sizing/integrator1.toml`). The first block, the switchable op-amp unit and its 5-bit array, is drawn and sized, and meets every row of its loop bench but the GBW at ss. `signoff/pending` lists every part and specification row that is not built or not met yet.
 
 ## Set-up
 
@@ -22,7 +22,7 @@ make test   # runs pytest, the guard-ring check and signoff on both configuratio
 
 The process kit is sky130A under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and is not a sign-off.
 
-Other targets are `make bench`, which prints the build time of each cell and of the whole library, `make rings`, which runs the own guard-ring check on every mirror and pair, and `make config`, which rewrites the cell list that `signoff/prims.toml` includes after you add a cell to `tidal_prims/library.py`.
+`make test` runs `make merged` before signoff, which extracts the SOA array with `signoff extract` and merges its parallel fingers (`tidal-prims merge`), because the kit's models make ngspice slow to read one instance a finger. Other targets are `make bench`, which prints the build time of each cell and of the whole library, `make rings`, which runs the own guard-ring check on every mirror and pair, and `make config`, which rewrites the cell list that `signoff/prims.toml` includes after you add a cell to `tidal_prims/library.py`.
 
 ## Documentation
 
