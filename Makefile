@@ -5,7 +5,7 @@ BUILD ?= build
 
 RINGS = $(PYTHON) rules/guard_ring.py $(BUILD)/gds/mirror_*.gds $(BUILD)/gds/pair_*.gds $(BUILD)/gds/strip_*.gds
 
-.PHONY: all install build merged config views test rings signoff pending bench method sizing clean
+.PHONY: all install build merged config views test rings signoff pending bench method sizing bode budget clean
 
 all: install build config views
 
@@ -63,6 +63,15 @@ method:
 
 sizing:
 	$(PYTHON) -m tidal_prims.cli sizing
+
+# Bode plots of the array's loop gain at 1, 8 and 31 units into doc/soa/bode.png; VALUES=build/signoff/NAME/spec/values.csv
+# adds the corner and supply of that run's least phase margin
+bode: merged
+	$(PYTHON) scripts/bode.py $(if $(VALUES),--values $(VALUES))
+
+# Off current of each path of one unit at ff and 1.32 V, against the leak bench, into doc/soa/budget.rst
+budget: merged
+	$(PYTHON) scripts/budget_table.py
 
 clean:
 	rm -rf $(BUILD)
