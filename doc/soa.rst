@@ -146,6 +146,98 @@ the extracted array (the bench's own worktree, 2026-12-20) gave DC gains of
 at ss and 1.08 V, and a phase margin with one unit of 47.6 to 51.6 degrees.
 All three rows miss with these first-pass sizes.
 
+Loop gain
+---------
+
+.. figure:: soa/bode.png
+   :width: 90%
+
+   Loop gain T of the extracted array in unity feedback into 1 pF at 1, 8 and
+   31 units, at tt and 1.2 V (solid) and at tt and 1.32 V (dashed), with each
+   crossing marked. Made by ``make bode
+   VALUES=build/signoff/loop/spec/values.csv`` after ``signoff sim
+   signoff/integrator1.toml loop -j 2 --out build/signoff/loop``.
+
+``make bode`` runs the loop bench at tt and 1.2 V for 1, 8 and 31 units and
+draws the magnitude and phase of T. If you set ``VALUES`` to the
+``spec/values.csv`` of a loop sweep or a sign-off run, it also draws the three
+unit counts at the corner and supply of that run's least phase margin. For the
+first-pass unit that point is tt and 1.32 V with one unit, at 47.6 degrees.
+
+With one unit the second pole lies close to the crossing (20.2 MHz at tt and
+1.2 V), so the margin is least there. More units move the second pole out with
+their gm2, and the nulling zero lifts the phase near the crossing, to 87
+degrees at 8 units and 105 degrees at 31 units.
+
+Off-current budget
+------------------
+
+``benches/budget.sp`` holds one unit off (EN low, ENB high, VOUT, VG and VCM
+at 0.4 V, VBP from the benches' bias), the dummy unit tied off as in the
+array, and the whole array off for its enable gates. Each has its own ammeter
+on VDDA. The deck keeps the terminal currents of every device, and
+``benches/budget.py`` sums the drain currents of each path. It finds the
+devices by their schematic names, so the bench runs on the schematic only,
+for example ``signoff sim signoff/integrator1.toml budget --schematic
+--corner ff --at vdd=1.32``. No row uses it, so ``signoff run`` leaves it
+out.
+
+``make budget`` runs it and the leak bench on the extracted array at ff and
+1.32 V, and writes the table below. The pass switch row is the current that
+leaves the unit's VBP pin, which the pull-up feeds from VDDA. The pull-up row
+is the rest of the pull-up's current. The rest of the unit is its ammeter less
+the tail, the second-stage source and the pull-up.
+
+.. include:: soa/budget.rst
+
+The budget of 31 units, the dummy and the enable gates is 376.4 nA, which is
+within 0.02 nA of both the schematic array in the same run and
+``leak.array_ua`` on the extracted array, and meets the plan's 0.5 uA. Both
+PMOS sources leak about 0.15 nA per um of width, with their drains about
+0.93 V below VDDA (TAIL settles at 0.39 V). The second stage's 60 um
+therefore carry 80 % of a unit's current and the tail's 12 um only 16 %, the
+reverse of the plan's budget. Each further 10 um of second-stage source adds
+about 1.5 nA a unit and 47 nA to the array. The enable gates take 10.7 nA,
+just over the plan's 0.01 uA line.
+
+Hand calculations
+-----------------
+
+``tests/test_soa_hand.py`` runs the loop bench on the schematic at tt and
+1.2 V with 8 units on, reads gm and gds of the gain devices of unit U3_0 at
+its operating point, and compares two hand calculations with the bench. Cc
+comes from the MIM's drawn sides and the kit's cap_mim_m3_1 parameters at the
+typical corner (2.00 fF/um^2, 0.15 um added to each side). The GBW must agree
+within 30 % and the DC gain within 3 dB, so a factor of 2 fails either test.
+
+.. list-table:: Unit U3_0 at tt and 1.2 V, 8 units on, schematic
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - gm1, input side of the pair (16 fingers)
+     - 78.15 uS
+   * - Cc, 2.00 fF/um^2 x (11.5 um + 0.15 um)^2
+     - 271.4 fF
+   * - gm1/(2 pi Cc)
+     - 45.82 MHz
+   * - loop.gbw_mhz, schematic / extracted
+     - 47.31 MHz / 41.49 MHz
+   * - gds of the pair's output side, of the load's output branch
+     - 11.83 uS, 0.91 uS
+   * - gm2, gds of the second stage, gds of its source
+     - 802.2 uS, 10.23 uS, 6.88 uS
+   * - gm1/(gds1 + gds_load) x gm2/(gds2 + gds_source)
+     - 6.13 x 46.9, 49.18 dB
+   * - loop.gain_db, schematic / extracted
+     - 49.24 dB / 49.24 dB
+
+The schematic figures are printed by ``python3 -m pytest -s
+tests/test_soa_hand.py``, and the extracted ones come from ``signoff sim
+signoff/integrator1.toml loop --corner tt --at units=8 --at vdd=1.2``. The
+pair's own gds sets 93 % of the first stage's output conductance, so a longer
+input pair is where the DC gain can be found.
+
 Open items
 ----------
 
@@ -156,5 +248,6 @@ Open items
   three loop rows are hours of CPU, over the CI budget (review row R9). The
   bench enters ``signoff/integrator1.toml`` once its runs are short, with the
   shorted-Miller fault entries on dc_gain and phase_margin.
-- The off-current budget is measured for the whole array only. Bode plots of
-  the loop gain at 1, 8 and 31 units are not drawn yet.
+- The Bode plot, the off-current budget and the hand calculations above are
+  those of the first-pass unit. Run ``make bode``, ``make budget`` and
+  ``tests/test_soa_hand.py`` again once the unit is resized.

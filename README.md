@@ -22,7 +22,7 @@ make test   # runs pytest, the guard-ring check and signoff on both configuratio
 
 The process kit is sky130A under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and is not a sign-off.
 
-Other targets are `make bench`, which prints the build time of each cell and of the whole library, `make rings`, which runs the own guard-ring check on every mirror and pair, and `make config`, which rewrites the cell list that `signoff/prims.toml` includes after you add a cell to `tidal_prims/library.py`.
+Other targets are `make bench`, which prints the build time of each cell and of the whole library, `make rings`, which runs the own guard-ring check on every mirror and pair, `make config`, which rewrites the cell list that `signoff/prims.toml` includes after you add a cell to `tidal_prims/library.py`, and `make bode` and `make budget`, which redraw the SOA array's Bode plot and its off-current table in `doc/soa/`.
 
 ## Documentation
 
