@@ -39,13 +39,15 @@ ven4 en4 0 {vdd*bit4}
 xdut vcm vg vout vbp en0 en1 en2 en3 en4 vdda 0 soa_array
 cload vout 0 1p
 
-* Break the feedback wire from VOUT to VG with the probe
-vprobe vg vout dc 0 ac 1
+* Break the feedback wire from VOUT to VG with the probe. Its DC value holds VOUT at vout_level while the loop
+* holds VG at VCM, so a row can move the output through its swing.
+.param vout_level = 0.4
+vprobe vg vout dc {0.4 - vout_level} ac 1
 iprobe 0 vg dc 0 ac 0
 
 * Start Newton at the loop's level. VG is left out because KLU refuses a nodeset on a node with no
 * element of its own, and VG has none in a behavioural stand-in.
-.nodeset v(vout)=0.4 v(vbp)={vdd - 0.65}
+.nodeset v(vout)={vout_level} v(vbp)={vdd - 0.65}
 
 .control
 * Inject voltage, then current

@@ -59,10 +59,10 @@ Findings
        switch, because a transmission gate moves from 85 kOhm to 3.5 kOhm
        over the corners.
      - ``integrator1:spec:phase_margin`` at every unit count from 1 to 31,
-       with the off units in place, is met on the extracted array: 56.7
-       degrees at worst (ff, 1.08 V, 15 units), 57.3 degrees with one unit
-       (``signoff sim`` of the loop bench at 0c5d1dd, 2026-12-20). The
-       extracted load is far above this finding's estimate (R33).
+       with the off units in place, is met on the extracted array: 58.4
+       degrees at worst (ff, 1.32 V, one unit; ``signoff sim`` of the loop
+       bench, 2026-12-20). The extracted load is far above this finding's
+       estimate (R33).
    * - R3
      - Off capacitor bits tied to VCM hang 7.7 pF (tt) to 9.8 pF (ss)
        between VOUT and VCM at the UMTS code. With one unit on, the block's
@@ -82,8 +82,8 @@ Findings
        0.4 V and a long, wide tail. Until the generator exists, the
        testbenches feed IBIAS scaled as 1/R^2 for the corner.
      - ``integrator1:spec:gbw`` at ss and 1.08 V, against the specification's
-       40 MHz limit, misses with 35.0 MHz (36.4 MHz at 1.2 V) on the extracted
-       array (``signoff sim`` at 0c5d1dd, 2026-12-20). The 1/R^2 bias of the
+       40 MHz limit, misses with 19.0 MHz (22.5 MHz at 1.2 V) on the extracted
+       array (``signoff sim``, 2026-12-20). The 1/R^2 bias of the
        benches moves the pair's gm by 1.77 times from ss to ff, because the
        pair works in weak inversion. See R33 for why Cc cannot come down.
    * - R5
@@ -428,19 +428,20 @@ Findings
        8 units, 2026-12-20).
    * - R33
      - With every unit off, the extracted array holds 3.87 pF on VOUT and
-       1.93 pF on VG (about 190 fF a unit), against the plan's 1.5 pF for
+       1.93 pF on VG (about 190 fF a unit; 5.09 pF on VOUT with the final,
+       wider Miller gate), against the plan's 1.5 pF for
        the 30 off units. About 60 percent is wiring. In unity feedback one
        unit drives nearly 7 pF, its second pole sits near 20 MHz, and every
        Cc and Rz that keeps 55 degrees with one unit leaves the GBW at ss
        under 40 MHz. Found on the extraction, AC run of the merged netlist
        at 1 MHz.
      - serious
-     - Not fixed. The Miller switch was moved to the VOUT side as a
-       transmission gate, and Cc and Rz were chosen for the margin. The next
+     - Not fixed. Cc and Rz were chosen for the margin, which leaves the GBW
+       short. The next
        step is less wiring on VOUT and VG in the unit and fewer devices on
        VOUT.
-     - ``integrator1:spec:gbw`` (open, 35.0 MHz at ss and 1.08 V) and
-       ``integrator1:spec:phase_margin`` (met); the nine attempts in the
+     - ``integrator1:spec:gbw`` (open, 19.0 MHz at ss and 1.08 V) and
+       ``integrator1:spec:phase_margin`` (met); the fourteen attempts in the
        user guide of the SOA array.
    * - R34
      - The one-unit margin needs a nulling resistor that cancels the second
@@ -451,10 +452,67 @@ Findings
        lies far above gm1/Cc (241 MHz against 35.6 MHz on the schematic at
        tt, 1.2 V and 8 units; 77.8 MHz on the extraction) and moves by a
        factor of 3.8 over the corners. Such a pole-zero doublet also leaves a
-       slow tail in the step response. Found by the hand-calculation test.
+       slow tail in the step response. Found by the hand-calculation test. The
+       independent review finds gm1/Cc of 24.6 MHz at ss and 1.08 V (Cc of
+       360 fF) and the shelf at 1.01 (ss, 1.08 V) to 1.29 (ff, 1.32 V), with
+       38.3 degrees at 31 units on the schematic with junctions and no
+       wiring, where the extraction gives 61.3 degrees at ff and 1.08 V.
+       These figures are of a unit with Cc of 15.5 x 10 um, Rz of 28 um and a
+       gate of 4 fingers a side.
      - serious
-     - None yet. It needs less load per off unit (R33), or a compensation
-       that follows the unit count.
-     - ``tests/test_soa_benches.py::test_gbw_agrees_with_gm1_over_cc``, kept
-       as a listed miss (xfail). ``integrator1:spec:wake`` will show the tail
-       once the block is built.
+     - Fixed in part. The gate is four times wider, Rz is 24 um and Cc
+       18.5 x 10 um, so the shelf stays below 0 dB over the corners and the
+       swing. The GBW now follows gm1/Cc over the corners (19.0 MHz at ss and
+       1.08 V to 68.8 MHz at ff and 1.32 V), and the one-unit margin is met
+       without the shelf. The zero still lifts the crossing with 8 units 37
+       percent above gm1/(2 pi Cc) on the schematic (40.9 against 29.9 MHz at
+       tt, 1.2 V) and 22 percent on the extraction (36.6 MHz). Less load per
+       off unit (R33) would let Cc come down.
+     - ``tests/test_soa_benches.py::test_gbw_agrees_with_gm1_over_cc`` and
+       ``tests/test_soa_hand.py::test_gbw_is_gm1_over_cc``, kept as listed
+       misses (xfail); the DC gain agrees with its hand calculation within
+       0.01 dB (``tests/test_soa_hand.py``). ``integrator1:spec:wake`` will
+       show any slow tail once the block is built.
+   * - R35
+     - The Miller transmission gate on the VOUT side adds its resistance to
+       Rz, and that resistance follows VOUT: 0.56 kOhm at 0.15 V, 3.64 kOhm
+       at 0.40 V and 22.1 kOhm at 0.53 V at ss and 1.08 V. The loop rows hold
+       VOUT at VCM, where the shelf of R34 sits near 0 dB. At 0.53 V it rises
+       to about +6 dB, and the margin falls to 9.6 degrees with 8 units and
+       -4.6 degrees (unstable) with 31 units. Independent review, schematic
+       with junction estimates, no wiring.
+     - serious
+     - Fixed. The gate is 16 fingers of 2 um a side, four times wider, and Rz
+       is 24 um, so gm1 x (Rz + R_gate - 1/gm2) stays below 1 at every level.
+       The margin with VOUT at 0.15, 0.53 and 0.93 V is 60.3 degrees or more
+       at 1.08 V (``signoff sim`` of 2026-12-20). The wider gate adds about
+       1.2 pF to VOUT over the array's off units. Moving the switch back
+       beside STAGE1 was also tried (attempts of the user guide) and lost the
+       one-unit margin, because a switch at the 0.6 V level of STAGE1 is weak
+       at 1.08 V.
+     - The own stretch row ``phase_margin_swing`` of
+       ``signoff/integrator1.toml`` (VOUT at 0.15, 0.53 and 0.93 V, 1, 8 and
+       31 units, 1.08 V), met with 60.3 degrees at worst (ff, one unit,
+       0.53 V).
+   * - R36
+     - With the switch on the VOUT side, turning a unit off at low VOUT lets
+       the pull-down take STAGE1 to 0 V through Rz and the capacitor, so
+       CMILLER falls to -0.449 V (ss, 1.08 V, VOUT at 0.156 V). That forward
+       biases the NMOS half of the gate by up to 0.45 V and takes about 90 fC a
+       unit from VOUT, which moves the on units' VOUT by 75 mV. Independent
+       review, array as a 20 kOhm / 20 kOhm inverting amplifier.
+     - minor
+     - None yet. An NMOS clamp from CMILLER to VSS gated by ENB would hold
+       the node while the unit is off (not simulated).
+     - A turn-off case at VOUT = 0.15 V in the wake bench, with CMILLER held
+       at -0.2 V or above. Not built yet.
+   * - R37
+     - The wake kick depends on where VOUT was when the units turned off. Off
+       at 0.15 V and woken at 0.93 V, VOUT drops 477 mV and needs 139 ns to
+       come within 1 percent of the twin. Off at 0.93 V and woken at 0.15 V it
+       needs 267 ns. Both meet the 500 ns wake limit, but the wake row only
+       wakes units from rest. Independent review, same bench as R36.
+     - minor
+     - The clamp of R36 bounds the kick to Cc x (VOUT - STAGE1).
+     - Both cases with their twins in the wake bench at 1, 8 and 31 units. Not
+       built yet.

@@ -7,9 +7,10 @@ Data Converters" describes. Each unit is a two-stage Miller amplifier that
 turns off by pulling every gate, and bit k of the 5-bit array turns on 2^k
 units. Both cells pass DRC, LVS and extraction. On the extracted array the DC
 gain, the phase margin and the off current meet the specification, and the
-GBW with 8 units misses it at ss (35.0 MHz at 1.08 V against 40 MHz). The
-sections below give the sizing, the measured figures and the nine attempts
-behind the GBW miss.
+phase margin also holds with the output moved through its swing. The GBW with
+8 units misses it at ss (19.0 MHz at 1.08 V against 40 MHz). The sections
+below give the sizing, the measured figures and the fourteen attempts behind
+the GBW miss.
 
 Unit
 ----
@@ -82,16 +83,18 @@ gate.
      - NMOS, 28 fingers of 1 um x 0.5 um
      - the same current density as the load, so that STAGE1 sits at MIRROR
    * - Miller capacitor
-     - cap_mim_m3_1, 15.5 um x 10 um
-     - with Rz, the largest GBW at ss that keeps 55 degrees with one unit
+     - cap_mim_m3_1, 18.5 um x 10 um
+     - with Rz, the best one-unit margin that stays put over the output swing
    * - nulling resistor
-     - res_high_po_0p69, 28 um
-     - puts the zero near the crossing with one unit on
+     - res_high_po_0p69, 24 um
+     - puts the zero near the one-unit crossing, while gm1 x Rz stays below 1
+       (review rows R34 and R35)
    * - switch strip
      - soa_strip: the switches of the library's strip_soa_unit, with the
-       Miller switch replaced by a transmission gate of 4 fingers of 2 um x
+       Miller switch replaced by a transmission gate of 16 fingers of 2 um x
        0.35 um a side
-     - closes the Miller branch over the whole output swing
+     - closes the Miller branch over the whole output swing, with a
+       resistance small beside Rz at mid-supply
 
 Every PMOS that holds VDDA on its source while the unit is off (the sources,
 the pull-up and the PMOS of the pass switch) has L of 1 um, as review row R1
@@ -108,7 +111,9 @@ gain at 1.08 V is 2 to 3 dB below that at 1.32 V, and the GBW at ss falls by
 
 The plan assumed that the 30 off units load the output with about 1.5 pF. On
 the extracted array, with every unit off, VOUT carries 3.87 pF and VG 1.93 pF
-(an AC run of the merged netlist at 1 MHz, 2026-12-20), about 190 fF a unit.
+(an AC run of the merged netlist at 1 MHz, 2026-12-20, with the first
+Miller gate of 4 fingers a side), about 190 fF a unit. The final, wider gate
+raises VOUT to 5.09 pF.
 About 60 percent of it is wiring: 2.5 pF on VOUT and 1.1 pF on VG in the
 extraction's coupling capacitors. In unity feedback VG and VOUT are one node,
 so one unit drives nearly 7 pF, and its second pole lies near 20 MHz with a
@@ -116,9 +121,18 @@ second-stage gm of about 1 mS. Raising gm2 by 43 percent moved the margin by
 under one degree, because the larger devices add their own load. The nulling
 resistor is therefore set to place the zero near that pole. The zero does not
 move with the unit count while the crossing does, so with 8 or more units the
-loop gain flattens above the zero near gm1 x Rz, close to 0 dB, and the
-crossing lies well above gm1/Cc (review row R34). The chosen Rz and Cc keep 55
-degrees from 1 to 31 units, and gm1/(2 pi Cc) is 35.6 MHz at tt and 1.2 V.
+loop gain flattens above the zero near gm1 x (Rz + R_gate - 1/gm2), and where
+that comes near 1 the crossing jumps far above gm1/Cc (review row R34).
+
+The transmission gate's resistance adds to Rz and peaks near mid-supply,
+where both its devices are weak at 1.08 V. A gate of 4 fingers a side gave
+3.6 kOhm at 0.40 V and 22 kOhm at 0.53 V (ss, 1.08 V). With Rz of 28 um that
+design met 55 degrees at VCM but fell to 15.0 degrees at 0.53 V with 31 units
+on the extraction (review row R35), so it was rejected. The gate is now four
+times wider and Rz shorter, which keeps the shelf below 0 dB over the swing
+and the margin nearly the same at every output level. Cc of 18.5 x 10 um then
+gives 58.4 degrees with one unit at ff, and the GBW follows gm1/Cc, which is
+short of the specification at ss.
 
 Array
 -----
@@ -171,13 +185,15 @@ Measured figures
 The benches feed VBP from a PMOS diode whose current follows 1/R^2 of a
 res_high_po sense segment (review row R4). The loop bench
 (``benches/loop.sp`` with ``benches/loop_gain.py``) measures the loop gain with
-a Tian probe in unity feedback into 1 pF with every off unit in place. The
-leak bench holds VOUT and VG at 0.4 V with every unit off. The op bench shares
-the supply current over the 8 units on. The figures below come from
-``signoff sim -j 4 signoff/integrator1.toml loop leak op`` at commit 0c5d1dd
-on 2026-12-20, on the merged extraction. Each range runs over the unit counts
-of the row (1 to 31 for the phase margin, 1, 8 and 31 for the DC gain, 8 for
-the GBW).
+a Tian probe in unity feedback into 1 pF with every off unit in place. Its
+probe holds VOUT at ``vout_level`` (VCM by default) while the loop holds VG at
+VCM, and the project's own stretch row ``phase_margin_swing`` moves VOUT to
+0.15, 0.53 and 0.93 V at 1.08 V. The leak bench holds VOUT and VG at 0.4 V with
+every unit off. The op bench shares the supply current over the 8 units on.
+The figures below come from ``signoff sim -j 4 signoff/integrator1.toml loop
+leak op`` on 2026-12-20, on the merged extraction of the final unit. Each range
+runs over the unit counts of the row (1 to 31 for the phase margin, 1, 8 and
+31 for the DC gain, 8 for the GBW).
 
 .. list-table::
    :header-rows: 1
@@ -194,95 +210,133 @@ the GBW).
      - 57.48 / 58.32 / 55.37 dB
    * - gbw (40 MHz or more)
      - tt / ss / ff
-     - 82.4 / **35.0** / 123.4 MHz
-     - 77.8 / **36.4** / 124.9 MHz
-     - 82.1 / 40.2 / 132.4 MHz
+     - **31.8** / **19.0** / 54.0 MHz
+     - **36.6** / **22.5** / 61.9 MHz
+     - **39.7** / **24.6** / 68.8 MHz
    * - phase_margin, least (55 degrees or more)
      - tt / ss / ff
-     - 62.5 / 66.9 / 56.7 degrees
-     - 60.8 / 64.1 / 58.0 degrees
-     - 60.3 / 63.6 / 57.3 degrees
+     - 61.9 / 65.0 / 59.9 degrees
+     - 60.9 / 63.5 / 58.8 degrees
+     - 60.7 / 63.3 / 58.4 degrees
+   * - phase_margin_swing, own stretch, least (55 degrees or more)
+     - tt / ss / ff
+     - 63.1 / 64.8 / 60.3 degrees
+     -
+     -
    * - array_off_current (1 uA or less)
      - tt / ss / ff
-     - 0.047 / 0.008 / 0.446 uA
-     - 0.050 / 0.008 / 0.469 uA
-     - 0.052 / 0.009 / 0.491 uA
+     - 0.048 / 0.008 / 0.447 uA
+     - 0.050 / 0.009 / 0.469 uA
+     - 0.053 / 0.010 / 0.492 uA
    * - unit_current, stretch (40 uA or less)
      - tt / ss / ff
      - 79.5 / 60.5 / 110.2 uA
      - 81.4 / 62.4 / 112.4 uA
      - 82.9 / 63.8 / 114.2 uA
 
-The least phase margin is 56.7 degrees at ff, 1.08 V and 15 units. With one
-unit it is 57.3 degrees at ff and 1.32 V. The GBW of a corner is not a
-smooth function of the supply at tt, because above the zero the loop gain
-flattens near 0 dB and small changes move the crossing. The off current
-meets the plan's 0.5 uA budget at ff and 1.32 V with 2 percent to spare.
+The least phase margin is 58.4 degrees with one unit at ff and 1.32 V. With 8
+or more units it exceeds 80 degrees. The GBW misses at ss at every supply and
+at tt. The off current meets the plan's 0.5 uA budget at ff and 1.32 V with 2
+percent to spare. The DC gain falls to 34 to 47 dB with VOUT at 0.15 or 0.93 V
+(the stage-2 devices leave saturation there), which no row judges.
 
-Attempts on the GBW row
-~~~~~~~~~~~~~~~~~~~~~~~
+Attempts on the loop rows
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each attempt was built, extracted, merged and simulated with ``signoff sim``
-on 2026-12-20. The Cc and Rz sweeps ran the loop deck in ngspice on the merged
-netlist with the MIM width and the resistor length scaled (a scratch script,
-not in the repository).
+on 2026-12-20, on all 315 points of the loop rows where the table says so
+and otherwise on 20 points (tt, ss and ff at 1.08 and 1.32 V with 1, 2 and 4
+units, ss at 1.08 V with 8 units and ff at 1.08 V with 31 units). The Cc and
+Rz sweeps ran the loop deck in ngspice on the merged netlist with the MIM
+width and the resistor length scaled, on 48 points a pair (a scratch script,
+not in the repository). Figures are the least DC gain, the GBW with 8 units
+at ss and 1.08 V, and the least phase margin at VOUT = VCM.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - DC gain, least
-     - GBW, 8 units, ss, 1.08 V
-     - Phase margin, least
-   * - 1. First pass (pair 2 x 0.4 um, sources 1:5, stage 2 of 20 fingers,
-       Cc 11.5 x 11.5 um, Rz 14 um), all 315 points
+     - DC gain
+     - GBW
+     - Phase margin
+   * - 1. First pass: pair 2 x 0.4 um, sources 1:5, stage 2 of 20 fingers,
+       Cc 11.5 x 11.5 um, Rz 14 um, PMOS Miller switch beside STAGE1 (315
+       points)
      - 43.1 dB
      - 27.6 MHz
      - 47.6 degrees
    * - 2. Pair 1.5 x 0.65 um, sources 1:7, stage 2 of 28 fingers, Cc 10 x
-       10 um, Rz 10 um, 20 points
+       10 um, Rz 10 um
      - 52.55 dB
      - 32.2 MHz
      - 36.3 degrees
-   * - 3. As 2 with the tail twice as wide (VBP diode fed 5 uA), 20 points
+   * - 3. As 2 with the tail twice as wide (VBP diode fed 5 uA)
      - 51.9 dB
      - 32.3 MHz
      - 33.3 degrees
-   * - 4. As 3 with the pair at 2 x 0.5 um, 20 points
+   * - 4. As 3 with the pair at 2 x 0.5 um
      - 48.0 dB
      - 36.1 MHz
      - 35.5 degrees
-   * - 5. As 2 with the second stage at 1:10 and 40 fingers, 20 points
+   * - 5. As 2 with the second stage at 1:10 and 40 fingers
      - 52.55 dB
      - 32.4 MHz
      - 37.2 degrees
-   * - 6. As 2 with the Miller transmission gate on VOUT, Cc and Rz swept
-       (48 points a pair)
+   * - 6. As 2 with the Miller switch a transmission gate of 4 fingers a
+       side on VOUT, Cc and Rz swept
      - 52.55 dB
      - 29.4 to 56.6 MHz
      - 57.0 to 48.8 degrees
-   * - 7. Chosen: 6 at Cc 15.5 x 10 um and Rz 28 um, all 315 points
+   * - 7. As 6 at Cc 15.5 x 10 um and Rz 28 um (315 points), rejected for
+       15.0 degrees at VOUT = 0.53 V (review row R35)
      - 52.55 dB
      - 35.0 MHz
      - 56.7 degrees
-   * - 8. As 7 with the second stage at 1:5 and 20 fingers, 20 points, then
-       Cc and Rz swept (48 points a pair)
+   * - 8. As 7 with the second stage at 1:5 and 20 fingers, then Cc and Rz
+       swept
      - 52.55 dB
-     - 31.3 MHz, 34.3 to 56.8 MHz swept
-     - 55.5 degrees, 54.5 to 42.8 degrees swept
-   * - 9. As 7 with the second stage at 1:4 and 16 fingers, 20 points
+     - 31.3 MHz (34.3 to 56.8 swept)
+     - 55.5 degrees (54.5 to 42.8 swept)
+   * - 9. As 7 with the second stage at 1:4 and 16 fingers
      - 52.55 dB
      - 29.4 MHz
      - 53.7 degrees
+   * - 10. Switch back beside STAGE1 (PMOS, 12 fingers of 3 um), Cc 9 x 9 um
+       with Rz 6 um, and Cc 10 x 10 um with Rz 8 um
+     - 52.55 dB
+     - 32.0 and 27.7 MHz
+     - 24.9 and 29.7 degrees
+   * - 11. Switch beside STAGE1 (12 or 16 fingers), Cc 15.5 x 10 um, Rz 28
+       or 24 um, then Cc and Rz swept
+     - 52.55 dB
+     - 29.9 and 24.0 MHz
+     - 48.4 and 45.2 degrees, down to 33 degrees at 31 units swept
+   * - 12. As 7 with a gate of 16 fingers a side, Rz 18 um, and Cc 12 x 10 um
+       with Rz 14 um
+     - 52.55 dB
+     - 20.1 and 23.9 MHz
+     - 49.3 and 39.6 degrees
+   * - 13. As 12 with Cc 15.5 x 10 um and Rz 23 um (315 points and the
+       swing row)
+     - 52.55 dB
+     - 21.8 MHz
+     - 52.0 degrees
+   * - 14. Chosen: as 12 with Cc 18.5 x 10 um and Rz 24 um (315 points and
+       the swing row)
+     - 52.55 dB
+     - 19.0 MHz
+     - 58.4 degrees
 
 Attempts 3 to 5, 8 and 9 show that neither a wider tail, a shorter pair nor a
 larger or smaller second stage lifts the GBW at ss and 1.08 V without costing
-the DC gain or the margin. In attempt 6 the pairs that reach 40 MHz at ss and 1.08 V (Cc 15 x
-10 um with Rz 30 um gave 46.2 MHz) leave 52.4 degrees at ff, and the pairs that
-keep 55 degrees stay at 38.8 MHz or below. The GBW row therefore stays open
-with 35.0 MHz. Meeting it needs less load per off unit: the VOUT and VG wiring
-of the unit (tracks along the 56-finger source row and the metal 4 buses)
-and the devices on VOUT.
+the DC gain or the margin. Attempts 6 and 7 reach 55 degrees and up to 40 MHz
+only by the shelf of review row R34, which a gate resistance that follows VOUT
+turns into a near-oscillation in the middle of the swing (R35). Attempts 10
+to 14 keep the loop the same over the swing and show what the unit gives
+without the shelf: 55 degrees with one unit costs the GBW at ss down to about
+20 MHz. The GBW row stays open. Meeting them needs less load per off unit (review row
+R33): the VOUT and VG wiring of the unit (tracks along the 56-finger source
+row and the metal 4 buses) and the devices on VOUT.
 
 Loop gain
 ---------

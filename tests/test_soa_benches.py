@@ -434,10 +434,9 @@ def hand_lines(array, bit):
     return lines
 
 
-# Listed miss (review row R34): the nulling resistor that holds the one-unit margin puts the zero below the
-# crossing with 8 units, where the loop gain flattens near gm1 x Rz, so the crossing lies far above gm1/Cc.
-@pytest.mark.xfail(reason="listed miss, review row R34: with 8 units the crossing lies on the shelf above the "
-                          "Miller zero, 241 MHz on the schematic against 35.6 MHz for gm1/(2 pi Cc)", strict=False)
+# Listed miss (review row R34): the nulling zero lies below the crossing with 8 units and lifts it above gm1/Cc
+@pytest.mark.xfail(reason="listed miss, review row R34: the nulling zero lifts the crossing with 8 units to "
+                          "40.9 MHz on the schematic against 29.9 MHz for gm1/(2 pi Cc)", strict=False)
 def test_gbw_agrees_with_gm1_over_cc(tmp_path):
     from tidal_prims.blocks.soa import SOA_ARRAY
 

@@ -424,15 +424,15 @@ class SoaArray:
 
 
 # Power-down switches. The Miller switch is a transmission gate on the VOUT side, because VOUT swings to within
-# 0.15 V of either rail.
+# 0.15 V of either rail. It is wide so that its resistance, highest near mid-supply, stays small beside Rz.
 UNIT_STRIP = Strip("soa_strip", (
     Switch("PASS_N", N, 0.42, 4, 0.35, ("PGATE", "VBP"), "EN"),
     Switch("PASS_P", P, 0.42, 4, 1.0, ("PGATE", "VBP"), "ENB"),
     Switch("PULL_UP", P, 0.42, 4, 1.0, ("PGATE", "VDDA"), "EN"),
     Switch("PULL_MIRROR", N, 0.42, 4, 0.35, ("MIRROR", "VSS"), "ENB"),
     Switch("PULL_STAGE1", N, 0.42, 4, 0.35, ("STAGE1", "VSS"), "ENB"),
-    Switch("MILLER_N", N, 2.0, 4, 0.35, ("VOUT", "CMILLER"), "EN"),
-    Switch("MILLER_P", P, 2.0, 4, 0.35, ("VOUT", "CMILLER"), "ENB"),
+    Switch("MILLER_N", N, 2.0, 16, 0.35, ("VOUT", "CMILLER"), "EN"),
+    Switch("MILLER_P", P, 2.0, 16, 0.35, ("VOUT", "CMILLER"), "ENB"),
 ))
 
 SOA_UNIT = SoaUnit(
@@ -441,10 +441,10 @@ SOA_UNIT = SoaUnit(
     load=Mirror("soa_load", N, 0.5, 0.5, 4, (1, 1)),
     sources=Mirror("soa_sources", P, 1.5, 1.0, 8, (1, 7), diode=False),
     stage2=Fingers(1.0, 0.5, 28),
-    cc_w=15.5,
+    cc_w=18.5,
     cc_l=10.0,
     rz_kind="res_high_po_0p69",
-    rz_l=28.0,
+    rz_l=24.0,
     strip=UNIT_STRIP,
 )
 
