@@ -409,7 +409,7 @@ Findings
        R_int1 would remove the window.
      - ``tests/test_sizing.py::test_r_int1_too_noisy_for_another_mode_is_refused``.
    * - R32
-     - Magic's extraction of the array holds 5,788 fingers, and ngspice
+     - Magic's extraction of the array holds 6,556 fingers, and ngspice
        builds the kit's models once per instance, so a loop run takes about
        25 s and 2 GB and the loop rows and their faults would run for hours.
        Merging parallel fingers into devices with m is exact at a corner, but

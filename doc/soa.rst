@@ -18,7 +18,7 @@ Unit
 .. figure:: cells/soa_unit.png
    :width: 90%
 
-   soa_unit, 88.52 um x 39.12 um
+   soa_unit, 88.62 um x 39.12 um
 
 ``SoaUnit`` in ``tidal_prims/blocks/soa.py`` is built from the library's
 primitives. The PMOS common-centroid pair takes VG on side A and VCM on side
@@ -140,7 +140,7 @@ Array
 .. figure:: cells/soa_array.png
    :width: 90%
 
-   soa_array, 776.33 um x 188.48 um
+   soa_array, 777.13 um x 188.48 um
 
 ``SoaArray`` places 31 units and one dummy unit in a 4 x 8 grid. Bit k turns
 on 2^k units, which are placed point-symmetrically about the grid's centre.
@@ -164,7 +164,7 @@ spines on both sides, so the wiring of VOUT and VG is symmetric.
 Simulating the extracted array
 ------------------------------
 
-Magic writes one device for every finger, 5,788 of them for the array. The
+Magic writes one device for every finger, 6,556 of them for the array. The
 kit's MOS models are built once per instance, so ngspice takes about 20 s and
 2 GB to read that netlist. ``make merged`` runs ``signoff extract`` and then
 ``tidal-prims merge``, which joins parallel fingers (same nets, kind and size)
@@ -345,21 +345,39 @@ Loop gain
    :width: 90%
 
    Loop gain T of the extracted array in unity feedback into 1 pF at 1, 8 and
-   31 units, at tt and 1.2 V (solid) and at tt and 1.32 V (dashed), with each
-   crossing marked. Made by ``make bode
-   VALUES=build/signoff/loop/spec/values.csv`` after ``signoff sim
-   signoff/integrator1.toml loop -j 2 --out build/signoff/loop``.
+   31 units, at tt and 1.2 V (solid) and at ff and 1.32 V (dashed), where the
+   phase margin is least, with each crossing marked. Made by ``make bode
+   VALUES=build/signoff/final3/spec/values.csv`` after ``signoff sim -j 4
+   signoff/integrator1.toml loop leak op --out build/signoff/final3``, on
+   2026-12-20.
 
-``make bode`` runs the loop bench at tt and 1.2 V for 1, 8 and 31 units and
-draws the magnitude and phase of T. If you set ``VALUES`` to the
-``spec/values.csv`` of a loop sweep or a sign-off run, it also draws the three
-unit counts at the corner and supply of that run's least phase margin. For the
-first-pass unit that point is tt and 1.32 V with one unit, at 47.6 degrees.
+``make bode`` runs the loop bench at tt and 1.2 V for 1, 8 and 31 units with
+VOUT at VCM and draws the magnitude and phase of T. If you set ``VALUES`` to
+the ``spec/values.csv`` of a loop sweep or a sign-off run, it also draws the
+three unit counts at the corner and supply of that run's least phase margin,
+here ff and 1.32 V with one unit, at 58.4 degrees.
 
-With one unit the second pole lies close to the crossing (20.2 MHz at tt and
-1.2 V), so the margin is least there. More units move the second pole out with
-their gm2, and the nulling zero lifts the phase near the crossing, to 87
-degrees at 8 units and 105 degrees at 31 units.
+.. list-table:: Crossings of the plot
+   :header-rows: 1
+
+   * - Units
+     - tt, 1.2 V
+     - ff, 1.32 V
+   * - 1
+     - 19.2 MHz, 60.9 degrees
+     - 27.7 MHz, 58.4 degrees
+   * - 8
+     - 36.6 MHz, 104.9 degrees
+     - 68.8 MHz, 98.2 degrees
+   * - 31
+     - 37.2 MHz, 117.4 degrees
+     - 74.7 MHz, 117.3 degrees
+
+With one unit the second pole lies below the crossing, so the margin is least
+there and the nulling zero holds it. More units move the second pole out with
+their gm2, and the zero then lifts the phase near the crossing. With 31 units
+at ff the loop gain runs just below 0 dB from about 40 to 150 MHz, which is
+the shelf of review row R34 held under 0 dB.
 
 Off-current budget
 ------------------
@@ -375,22 +393,23 @@ for example ``signoff sim signoff/integrator1.toml budget --schematic
 out.
 
 ``make budget`` runs it and the leak bench on the extracted array at ff and
-1.32 V, and writes the table below. The pass switch row is the current that
-leaves the unit's VBP pin, which the pull-up feeds from VDDA. The pull-up row
-is the rest of the pull-up's current. The rest of the unit is its ammeter less
-the tail, the second-stage source and the pull-up.
+1.32 V, and writes the table below (run of 2026-12-20, final unit). The pass
+switch row is the current that leaves the unit's VBP pin, which the pull-up
+feeds from VDDA. The pull-up row is the rest of the pull-up's current. The
+rest of the unit is its ammeter less the tail, the second-stage source and
+the pull-up.
 
 .. include:: soa/budget.rst
 
-The budget of 31 units, the dummy and the enable gates is 376.4 nA, which is
-within 0.02 nA of both the schematic array in the same run and
-``leak.array_ua`` on the extracted array, and meets the plan's 0.5 uA. Both
-PMOS sources leak about 0.15 nA per um of width, with their drains about
-0.93 V below VDDA (TAIL settles at 0.39 V). The second stage's 60 um
-therefore carry 80 % of a unit's current and the tail's 12 um only 16 %, the
+The budget of 31 units, the dummy and the enable gates is 491.6 nA. It lies
+within 0.1 nA of the schematic array in the same run and within 0.005 nA of
+``leak.array_ua`` on the extracted array, and meets the plan's 0.5 uA with 2
+percent to spare. The second-stage source (56 fingers of 1.5 um, 84 um) takes
+85 percent of a unit's off current and the tail (12 um) 12 percent, the
 reverse of the plan's budget. Each further 10 um of second-stage source adds
-about 1.5 nA a unit and 47 nA to the array. The enable gates take 10.7 nA,
-just over the plan's 0.01 uA line.
+about 1.5 nA a unit and 47 nA to the array, so the second stage cannot grow
+much further without a device in series. The enable gates take 10.7 nA, just
+over the plan's 0.01 uA line.
 
 Hand calculations
 -----------------
@@ -408,33 +427,37 @@ within 30 % and the DC gain within 3 dB, so a factor of 2 fails either test.
    * - Quantity
      - Value
    * - gm1, input side of the pair (16 fingers)
-     - 78.15 uS
-   * - Cc, 2.00 fF/um^2 x (11.5 um + 0.15 um)^2
-     - 271.4 fF
+     - 71.10 uS
+   * - Cc, 2.00 fF/um^2 x (18.5 um + 0.15 um) x (10 um + 0.15 um)
+     - 378.6 fF
    * - gm1/(2 pi Cc)
-     - 45.82 MHz
+     - 29.89 MHz
    * - loop.gbw_mhz, schematic / extracted
-     - 47.31 MHz / 41.49 MHz
+     - 40.88 MHz / 36.57 MHz
    * - gds of the pair's output side, of the load's output branch
-     - 11.83 uS, 0.91 uS
+     - 3.95 uS, 0.89 uS
    * - gm2, gds of the second stage, gds of its source
-     - 802.2 uS, 10.23 uS, 6.88 uS
+     - 1123 uS, 14.37 uS, 9.63 uS
    * - gm1/(gds1 + gds_load) x gm2/(gds2 + gds_source)
-     - 6.13 x 46.9, 49.18 dB
+     - 14.7 x 46.8, 56.75 dB
    * - loop.gain_db, schematic / extracted
-     - 49.24 dB / 49.24 dB
+     - 56.74 dB / 56.74 dB
 
-The schematic figures are printed by ``python3 -m pytest -s
-tests/test_soa_hand.py``, and the extracted ones come from ``signoff sim
-signoff/integrator1.toml loop --corner tt --at units=8 --at vdd=1.2``. The
-pair's own gds sets 93 % of the first stage's output conductance, so a longer
-input pair is where the DC gain can be found.
+The DC gain agrees within 0.01 dB. The GBW does not: the nulling zero, about
+gm1 x (Rz + R_gate - 1/gm2) below 0 dB, lifts the crossing with 8 units 37
+percent above gm1/(2 pi Cc) on the schematic and 22 percent on the
+extraction. Both GBW tests are kept as listed misses (review row R34). The
+schematic figures are printed by ``python3 -m pytest -s
+tests/test_soa_hand.py``, and the extracted ones come from the run of the
+figure above.
 
 Open items
 ----------
 
-- The GBW row misses at ss (35.0 MHz at 1.08 V, 36.4 MHz at 1.2 V). The next
-  step is a unit with less wiring on VOUT and VG, since the load of the off
-  units sets the one-unit margin that limits Cc. This also serves review row
-  R28.
+- The GBW row misses at ss and at tt (19.0 MHz at ss and 1.08 V, 36.6 MHz at
+  tt and 1.2 V). The load of the off units sets the one-unit margin, which
+  sets Cc. The next step is a unit with less wiring and fewer devices on VOUT
+  and VG (review row R33). A faster unit also serves review row R28.
 - The stretch row unit_current misses (60.5 to 114.2 uA against 40 uA).
+- The wake bench must cover turning units off and on away from VCM (review
+  rows R36 and R37).

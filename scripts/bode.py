@@ -21,6 +21,9 @@ loop_gain = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop_gain)
 
 UNITS = (1, 8, 31)
+
+# The bench's VOUT level in use, at VCM
+VCM = 0.4
 TYPICAL = ("tt", 1.2)
 COLOURS = {1: "tab:blue", 8: "tab:orange", 31: "tab:green"}
 
@@ -59,9 +62,12 @@ def least_margin(path):
     return corner, vdd
 
 
+
 def sweep(out, corner, vdd, jobs):
     """Frequency and loop gain at 1, 8 and 31 units at one corner and supply."""
-    runs = simulate("loop", Path(out) / f"{corner}_{vdd:g}", corner, {"units": UNITS, "vdd": [vdd]}, jobs=jobs)
+    # Hold VOUT at VCM, so that the own swing row adds no runs of its own
+    at = {"units": UNITS, "vdd": [vdd], "vout_level": [VCM]}
+    runs = simulate("loop", Path(out) / f"{corner}_{vdd:g}", corner, at, jobs=jobs)
     curves = {}
     for units in UNITS:
         folder = runs.get((corner, vdd, float(units)))
