@@ -5,8 +5,7 @@ import os
 import re
 from pathlib import Path
 
-from tidal_prims.blocks.soa import SoaArray
-from tidal_prims.circuit import Instance, Mos
+from tidal_prims.blocks.soa import SoaArray, walk
 from tidal_prims.tech import device
 
 # The kit's cap_mim_m3_1 parameters: capacitance per area and the width added to each side
@@ -60,19 +59,14 @@ def miller_farads(unit, area, offset):
     return area * (unit.cc_w + offset) * (unit.cc_l + offset)
 
 
-def fingers(circuit, nets=None, prefix=""):
+def fingers(circuit):
     """Every MOS finger below a subcircuit as (ngspice instance path, device, nets seen from the top)."""
-    nets = dict(zip(circuit.ports, circuit.ports)) if nets is None else nets
     found = []
-    for item in circuit.devices:
-        local = {net: nets.get(net, f"{prefix}{net}") for net in item.nets}
-        if isinstance(item, Instance):
-            inner = dict(zip(item.cell.ports, (local[net] for net in item.connections)))
-            found += fingers(item.cell, inner, f"{prefix}x{item.name.lower()}.")
-        elif isinstance(item, Mos):
-            model = device(item.kind, item.name).model
-            seen = (local[item.drain], local[item.gate], local[item.source])
-            found += [(f"{prefix}x{item.name.lower()}_{index}.m{model}", item, seen) for index in range(item.m)]
+    for path, item, nets in walk(circuit):
+        prefix = "".join(f"x{name.lower()}." for name in path)
+        model = device(item.kind, item.name).model
+        seen = (nets[item.drain], nets[item.gate], nets[item.source])
+        found += [(f"{prefix}x{item.name.lower()}_{index}.m{model}", item, seen) for index in range(item.m)]
     return found
 
 

@@ -151,19 +151,26 @@ class FlatMos:
     l: int
 
 
-def flatten(circuit, nets=None, prefix=""):
-    """Every MOS device below a subcircuit, with its nets as seen from the top."""
+def walk(circuit, nets=None, path=()):
+    """Every MOS device below a subcircuit as (instance names from the top, device, its nets seen from the top)."""
     nets = dict(zip(circuit.ports, circuit.ports)) if nets is None else nets
+    prefix = "".join(f"{name}." for name in path)
     found = []
     for item in circuit.devices:
         local = {net: nets.get(net, f"{prefix}{net}") for net in item.nets}
         if isinstance(item, Instance):
             inner = dict(zip(item.cell.ports, (local[net] for net in item.connections)))
-            found += flatten(item.cell, inner, f"{prefix}{item.name}.")
+            found += walk(item.cell, inner, (*path, item.name))
         elif isinstance(item, Mos):
-            found.append(FlatMos(f"{prefix}{item.name}", item.kind, local[item.drain], local[item.gate],
-                                local[item.source], item.l))
+            found.append((path, item, local))
     return found
+
+
+def flatten(circuit):
+    """Every MOS device below a subcircuit, with its nets as seen from the top."""
+    return [FlatMos(".".join((*path, item.name)), item.kind, nets[item.drain], nets[item.gate], nets[item.source],
+                    item.l)
+            for path, item, nets in walk(circuit)]
 
 
 def conducts(finger, levels):
