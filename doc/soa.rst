@@ -36,6 +36,47 @@ within 0.15 V of either rail. When EN is low the strip pulls PGATE to VDDA and
 MIRROR and STAGE1 to VSS, and opens the pass switch from VBP and the Miller
 gate.
 
+The top level of the schematic that ``tidal-prims build`` writes to
+``build/spice/soa_unit.spice`` reads as follows, with the 28 second-stage
+fingers and the two dummies written here as one line each:
+
+.. code-block:: spice
+
+   .subckt soa_unit VCM VG VOUT VBP EN ENB VDDA VSS
+   XPAIR VG VCM MIRROR STAGE1 TAIL VDDA soa_pair
+   XLOAD MIRROR STAGE1 VSS soa_load
+   XSOURCES PGATE TAIL VOUT VDDA soa_sources
+   XMSTAGE2 VOUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=28
+   XMSTAGE2DUMMY VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=2
+   XCC ZERO CMILLER sky130_fd_pr__cap_mim_m3_1 W=18.5 L=10
+   XRZ ZERO STAGE1 VSS sky130_fd_pr__res_high_po_0p69 l=24
+   XSTRIP PGATE VBP MIRROR STAGE1 VOUT CMILLER EN ENB VDDA VSS soa_strip
+   .ends
+
+.. list-table:: Switches of soa_strip (L of 0.35 um for NMOS, 1 um for PMOS that hold VDDA, 0.35 um for the Miller gate)
+   :header-rows: 1
+
+   * - Switch
+     - Device and fingers
+     - Terminals
+     - Gate
+   * - PASS_N, PASS_P
+     - NMOS and PMOS, 4 x 0.42 um each
+     - PGATE, VBP
+     - EN, ENB
+   * - PULL_UP
+     - PMOS, 4 x 0.42 um
+     - PGATE, VDDA
+     - EN
+   * - PULL_MIRROR, PULL_STAGE1
+     - NMOS, 4 x 0.42 um each
+     - MIRROR or STAGE1, VSS
+     - ENB
+   * - MILLER_N, MILLER_P
+     - NMOS and PMOS, 16 x 2 um each
+     - VOUT, CMILLER
+     - EN, ENB
+
 .. list-table:: Ports of ``.subckt soa_unit VCM VG VOUT VBP EN ENB VDDA VSS``
    :header-rows: 1
 
