@@ -99,12 +99,20 @@ Each patch begins with lines that say it is a deliberate test bug.
    * - Miller capacitor shorted
      - ``tests/faults/miller_shorted.patch`` draws a metal strap across the
        Miller capacitor in the unit's layout only
-     - lvs of ``signoff/integrator1.toml`` (caught on 2026-12-20)
+     - lvs of ``signoff/integrator1.toml`` (caught on 2026-12-20), and
+       ``spec:dc_gain`` and ``spec:phase_margin`` in an entry each (open)
 
-The other faults of the plan (the power-down switch at a quarter width, the
-MSB capacitor at half its units in the integrator, and the shorted Miller
-capacitor in the dc_gain and phase_margin rows) need parts or benches that are
-not in sign-off yet. They are listed in ``signoff/pending``.
+``signoff`` simulates a project's own netlist only where it matches the
+schematic, so the two spec entries of the shorted Miller capacitor build with
+``tests/faults/miller_shorted_build.sh``, which points the fault's copy at
+Magic's extraction of the patched layout (about 25 s a loop run). A fault on a
+row is caught only once the row passes without it, so both entries stay open
+until the unit meets dc_gain and phase_margin, and the 279 runs of the
+phase_margin entry also outlast ``signoff``'s 60-minute time-out.
+
+The other faults of the plan (the power-down switch at a quarter width and the
+MSB capacitor at half its units in the integrator) need parts or benches that
+are not in sign-off yet. They are listed in ``signoff/pending``.
 
 Open items
 ----------

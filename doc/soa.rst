@@ -152,9 +152,10 @@ Open items
 - The unit must be sized again for the loop rows: at least 50 dB at ff, 40 MHz
   at ss and 1.08 V with 8 units, and 55 degrees with one unit, with the
   array's wiring on VOUT and VG. A faster unit also serves review row R28.
-- A loop run on the extracted array takes about 35 s, so the 315 runs of the
-  three loop rows are hours of CPU, over the CI budget (review row R9). The
-  bench enters ``signoff/integrator1.toml`` once its runs are short, with the
-  shorted-Miller fault entries on dc_gain and phase_margin.
+- A loop run takes about 2 s on the merged netlist, and ``signoff run
+  signoff/integrator1.toml --only spec -j 2`` took 10.8 CPU minutes. The
+  shorted-Miller entries on dc_gain and phase_margin run on Magic's own
+  extraction at about 25 s a run, so ``--only faults -j 2`` took 81 CPU minutes
+  and stopped the phase_margin entry at the 60-minute time-out (review row R9).
 - The off-current budget is measured for the whole array only. Bode plots of
   the loop gain at 1, 8 and 31 units are not drawn yet.
