@@ -146,9 +146,13 @@ Findings
      - A whole CI run timed on two cores before each bench is added. On
        Magic's extraction a loop run took about 25 s, nearly all of it spent
        reading the netlist. On the merged netlist (R32) it takes about 2 s,
-       and the loop bench's 315 runs took 10.9 CPU minutes (user and system) for the first-pass
-       unit (``signoff sim -j 2``, 5 min 45 s on two cores, 2026-12-20). The
-       loop bench is now in ``signoff/integrator1.toml``.
+       and the loop bench's 315 runs took 10.9 CPU minutes (user and system)
+       for the first-pass unit (``signoff sim -j 2``, 5 min 45 s on two
+       cores, 2026-12-20). For the final unit the loop, leak and op benches
+       (315 loop runs, 27 of the own swing row and 18 others) took 16.3 CPU
+       minutes (``signoff sim -j 4``, 4 min 32 s). The loop bench is now in
+       ``signoff/integrator1.toml``; the whole CI times are in the user
+       guide's sign-off page.
    * - R10
      - VBP is referenced to VDDB while the unit sources sit on VDDA. A 7 mV
        drop on VDDA with 31 units on costs about 8 percent of the unit

@@ -502,3 +502,6 @@ Open items
 - The stretch row unit_current misses (60.5 to 114.2 uA against 40 uA).
 - The wake bench must cover turning units off and on away from VCM (review
   rows R36 and R37).
+- The shorted-Miller entry on phase_margin runs only with ``--release``: a
+  layout fault can't use the merged netlist, so its 279 runs read Magic's own
+  extraction at about 25 s each, about 2 CPU hours (review row R9).
