@@ -189,10 +189,14 @@ Findings
        there is no crossing. The same patch has its own entry on the DC
        gain row, where the gain falls below 0 dB.
      - ``tests/test_soa_benches.py::test_loop_without_a_crossing_prints_a_failing_margin``
-       on a stand-in with no crossing. The fault entries on
-       ``integrator1:spec:dc_gain`` and ``integrator1:spec:phase_margin``
-       wait for the loop bench to enter sign-off; the LVS entry is in and
-       caught.
+       on a stand-in with no crossing. The entries on lvs and on
+       ``integrator1:spec:dc_gain`` are caught (``signoff run
+       signoff/integrator1.toml --only faults``, 2026-12-20, 31 min on one
+       core): under the fault the DC gain is -13.1 to -5.1 dB at the 27
+       points.
+       The entry on ``integrator1:spec:phase_margin`` runs only with
+       ``--release``; on the first-pass unit 125 of its runs printed -180
+       degrees with no crossing before the time-out.
    * - R14
      - In a ratio testbench with units on, code 0 has no feedback. The output
        rails and C(0) reads about 27 fF.

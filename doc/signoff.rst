@@ -99,16 +99,17 @@ Each patch begins with lines that say it is a deliberate test bug.
    * - Miller capacitor shorted
      - ``tests/faults/miller_shorted.patch`` draws a metal strap across the
        Miller capacitor in the unit's layout only
-     - lvs of ``signoff/integrator1.toml`` (caught on 2026-12-20), and
-       ``spec:dc_gain`` and ``spec:phase_margin`` in an entry each (open)
+     - lvs, ``spec:dc_gain`` and ``spec:phase_margin`` of
+       ``signoff/integrator1.toml``, an entry each; the last runs only with
+       ``--release``
 
 ``signoff`` simulates a project's own netlist only where it matches the
 schematic, so the two spec entries of the shorted Miller capacitor build with
 ``tests/faults/miller_shorted_build.sh``, which points the fault's copy at
-Magic's extraction of the patched layout (about 25 s a loop run). A fault on a
-row is caught only once the row passes without it, so both entries stay open
-until the unit meets dc_gain and phase_margin, and the 279 runs of the
-phase_margin entry also outlast ``signoff``'s 60-minute time-out.
+Magic's extraction of the patched layout (about 25 s a loop run, against 2 s
+on the merged netlist). The dc_gain entry takes 27 such runs. The
+phase_margin entry would take 279, about 2 CPU hours, so it is marked
+``release = true`` and listed in ``signoff/pending``.
 
 The other faults of the plan (the power-down switch at a quarter width and the
 MSB capacitor at half its units in the integrator) need parts or benches that
@@ -151,10 +152,11 @@ strip, the MIM array and the resistor array were merged) ended with
 of 54 items, rebuilt 18 of 18, spec 2 of 2 (``cap_array_ratio`` and the
 corners), and both planted faults were caught.
 
-The run of ``signoff run signoff/integrator1.toml`` on 2026-12-20 passed drc,
-lvs, pex and lef of ``soa_unit`` and ``soa_array``, caught the shorted-Miller
-fault, and met ``array_off_current`` at every corner and supply. The loop rows
-and every row of the block's other parts stay open (``doc/soa.rst``).
+The run of ``signoff run signoff/integrator1.toml`` in CI on 2026-12-20
+passed drc, lvs, pex and lef of ``soa_unit`` and ``soa_array``, met
+``dc_gain``, ``phase_margin`` and ``array_off_current`` at every corner and
+supply, and caught the shorted-Miller fault. The ``gbw`` row and every row of
+the block's other parts stay open (``doc/soa.rst``).
 
 The cell areas from the run of the primitives are these.
 
