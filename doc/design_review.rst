@@ -47,8 +47,8 @@ Findings
        ``tests/test_soa_circuit.py::test_unit_meets_r1`` and
        ``test_array_meets_r1`` hold the rule on the flattened SOA netlists, and
        ``integrator1:spec:array_off_current`` is met on the extracted array,
-       0.343 to 0.376 uA at ff (``signoff run signoff/integrator1.toml``,
-       2026-12-20).
+       0.447 to 0.492 uA at ff for the final unit (``signoff sim`` of the leak
+       bench, 2026-12-20). The budget of ``make budget`` splits it by path.
    * - R2
      - With one unit on, the 30 off units still load VOUT with 0.45 to
        0.8 pF. At a gm2 of 0.45 mS the margin drops to 46 to 53 degrees,
