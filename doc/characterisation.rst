@@ -166,7 +166,7 @@ as signoff's run header. Note that a ``.lib`` of the whole combined library
 takes about 9 s to read, against 0.5 s for the few files that the header
 includes, and the binned library takes about 40 s.
 
-The SOA unit is not drawn yet, so two diodes stand in for the nodes that set
+These runs were made before the SOA unit was drawn, so two diodes stand in for the nodes that set
 the switches' levels. VBP is the gate of a tail-like pfet_01v8_lvt of W = 2 um
 and L = 1 um at 1.25 uA per um, and STAGE1 is the gate of a second-stage-like
 nfet_01v8_lvt of W = 2 um and L = 0.35 um at 2 uA per um. Signoff notes the
@@ -344,6 +344,10 @@ devices. STAGE1 sits at 0.61 V there, where an NMOS with its gate at VDDA
 gives 222 kOhm for 24 um, and a PMOS with its gate at VSS 3.8 kOhm. A VBP pass
 switch of PMOS alone, as R1's wording suggests, would not pass the bias line at
 ss, where it sits at 0.35 V (696 MOhm for four 0.42 um fingers).
+
+The SOA unit now draws its own strip, ``soa_strip``, which keeps these
+switches and replaces the Miller switch by a transmission gate on VOUT (see
+the user guide of the SOA unit and array).
 
 The quarter-width fault of review row R7 takes the pass switch from 21.6 kOhm
 to about four times that. With 0.11 pF on PGATE that is a time constant of
