@@ -151,8 +151,10 @@ Findings
        cores, 2026-12-20). For the final unit the loop, leak and op benches
        (315 loop runs, 27 of the own swing row and 18 others) took 16.3 CPU
        minutes (``signoff sim -j 4``, 4 min 32 s). The loop bench is now in
-       ``signoff/integrator1.toml``; the whole CI times are in the user
-       guide's sign-off page.
+       ``signoff/integrator1.toml``. A whole ``.ci/run`` on a fresh clone on
+       two cores took 16 min 51 s with the loop bench and the lvs fault entry,
+       and 33 min 52 s with the dc_gain fault entry as well (2026-12-20),
+       against 24 min 42 s before the loop bench under heavier load.
    * - R10
      - VBP is referenced to VDDB while the unit sources sit on VDDA. A 7 mV
        drop on VDDA with 31 units on costs about 8 percent of the unit

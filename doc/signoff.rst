@@ -107,9 +107,10 @@ Each patch begins with lines that say it is a deliberate test bug.
 schematic, so the two spec entries of the shorted Miller capacitor build with
 ``tests/faults/miller_shorted_build.sh``, which points the fault's copy at
 Magic's extraction of the patched layout (about 25 s a loop run, against 2 s
-on the merged netlist). The dc_gain entry takes 27 such runs. The
-phase_margin entry would take 279, about 2 CPU hours, so it is marked
-``release = true`` and listed in ``signoff/pending``.
+on the merged netlist). The dc_gain entry takes 27 such runs, and the faults
+check also runs the clean loop rows again on one core, 16.5 minutes in all in
+CI. The phase_margin entry would take 279 runs, about 2 CPU hours, so it is
+marked ``release = true`` and listed in ``signoff/pending``.
 
 The other faults of the plan (the power-down switch at a quarter width and the
 MSB capacitor at half its units in the integrator) need parts or benches that
