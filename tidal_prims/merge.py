@@ -1,18 +1,6 @@
-"""Parallel fingers of an extracted netlist merged into one device each
-
-Magic writes one device for every gate finger. ngspice builds a model for every instance of the kit's MOS
-subcircuits, so a flat array of 5,000 fingers takes about 20 s to read and 2 GB of memory, against about
-2 s for the same circuit with its parallel fingers merged. Fingers are parallel when their drain and
-source (in either order), gate, body, kind, W, L and every other parameter agree. The merged device has
-m equal to the fingers' total m, and the mean of their ad, as, pd and ps, so that each junction's area
-and perimeter add up to the fingers' own. Every other line is kept as it stands.
-
-What merging changes: each finger of the kit's models draws its own mismatch sample, so a merged netlist
-is for corner runs; a row with samples keeps Magic's netlist (review row R32).
-"""
+"""Merge of parallel fingers in an extracted netlist"""
 
 import re
-import sys
 from pathlib import Path
 
 # Kit subcircuits that are MOS devices: drain, gate, source, body, then the kind
@@ -46,7 +34,7 @@ def spice_number(text, where):
 
 def mos_fields(fields, where):
     """Nets, kind and parameters of a MOS line, with drain and source in a fixed order; None for another line."""
-    if len(fields) < 6 or not fields[0][:1] in "Xx" or not MOS_KIND.match(fields[5]):
+    if len(fields) < 6 or fields[0][:1] not in "Xx" or not MOS_KIND.match(fields[5]):
         return None
     drain, gate, source, body, kind = fields[1:6]
     params = {}
@@ -112,7 +100,12 @@ def device_line(key, group):
 
 
 def merge_text(text, origin="netlist"):
-    """Merged netlist text, with a first line naming its generator, and the device counts before and after."""
+    """Merged netlist text, with a first line naming its generator, and the device counts before and after.
+
+    Each merged device takes the fingers' total m and the mean of their ad, as, pd and ps, so every junction's
+    area and perimeter add up to the fingers' own. Each finger of the kit's models draws its own mismatch
+    sample, so the result serves corner runs only (review row R32).
+    """
     lines = text.splitlines()
     if not any(line.strip().lower().startswith(".subckt") for line in lines):
         raise MergeError(f"{origin}: no .subckt line")
