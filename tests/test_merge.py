@@ -1,6 +1,5 @@
 """Tests of the merge of parallel fingers in an extracted netlist"""
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -150,7 +149,6 @@ print abs(vd1#branch) abs(vd2#branch) abs(vp#branch)
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH: this test fails below")
 def test_merged_fingers_simulate_as_the_fingers(tmp_path):
     from test_soa_benches import header, run
 
@@ -168,6 +166,3 @@ def test_merged_fingers_simulate_as_the_fingers(tmp_path):
     for one, other in zip(fingers, merged_values):
         assert other == pytest.approx(one, rel=1e-6)
 
-
-def test_ngspice_is_there():
-    assert shutil.which("ngspice"), "ngspice is needed by the second simulation of the merge"
