@@ -3,6 +3,9 @@
 PYTHON ?= python3
 BUILD ?= build
 
+# Parallel pytest workers and signoff jobs: the cores this process may use
+JOBS ?= $(shell nproc)
+
 RINGS = $(PYTHON) rules/guard_ring.py $(BUILD)/gds/mirror_*.gds $(BUILD)/gds/pair_*.gds $(BUILD)/gds/strip_*.gds
 
 .PHONY: all install build merged config views test rings signoff pending bench method sizing bode budget clean
@@ -43,12 +46,13 @@ pending:
 # Run both configurations, then fail if either failed
 signoff: merged
 	@status=0; \
-	signoff run signoff/prims.toml || status=1; \
-	signoff run signoff/integrator1.toml || status=1; \
+	signoff run -j $(JOBS) signoff/prims.toml || status=1; \
+	signoff run -j $(JOBS) signoff/integrator1.toml || status=1; \
+	$(PYTHON) scripts/spread.py build/signoff/integrator1/spec/values.csv || status=1; \
 	exit $$status
 
 test: build
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS)
 	$(RINGS)
 	@$(MAKE) --no-print-directory pending
 	@$(MAKE) --no-print-directory -o build signoff

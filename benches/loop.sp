@@ -1,23 +1,8 @@
 SOA array loop gain by Tian probe
 
-* Scale the bias: I0 at R0, the tt value of the sense segment
-.param i0 = 10u
-.param r0 = 3318.348
-.param isense = 10u
-
-* Size the VBP diode as one unit of the tail
-.param diode_w = 1.5
-.param diode_l = 1
-.param diode_fingers = 8
-
-* Sense the corner's res_high_po
-isense 0 rsense {isense}
-xsense rsense 0 0 sky130_fd_pr__res_high_po_5p73 l=57.3
-
-* Feed the diode I0 (R0/R)^2, as a beta multiplier would
-vbias vbp bias 0
-bbias bias 0 i = i0*(r0*isense/v(rsense))^2
-xdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={diode_w} l={diode_l} m={diode_fingers}
+* Bias every unit from the generator, on its own supply
+vddb vddb 0 {vdd}
+xbias vbp vcm vddb 0 bias_gen
 
 * Decode units into the enable bits
 .param bit0 = {units - 2*floor(units/2)}

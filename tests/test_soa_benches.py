@@ -63,8 +63,11 @@ def header(corner):
 
 
 # Prepare and run decks
-def prepare(bench, corner="tt", cell="soa_array", parameters=None, text=None):
-    """A deck as signoff writes it: title, models, the cell, the bench, then the row's parameters."""
+def prepare(bench, corner="tt", cell="soa_array", parameters=None, text=None, bias=STANDINS / "bias_gen.sp"):
+    """A deck as signoff writes it: title, models, the cells, the bench, then the row's parameters.
+
+    A bench that instantiates the bias generator gets bias, the stand-in unless a netlist is given.
+    """
     lines = (text if text is not None else (BENCHES / bench).read_text()).splitlines()
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     if not ends:
@@ -73,9 +76,20 @@ def prepare(bench, corner="tt", cell="soa_array", parameters=None, text=None):
     if isinstance(cell, str):
         cell = STANDINS / f"{cell}.sp"
     included = [f".include {cell}"] if cell else []
+    if any(line.split()[-1:] == ["bias_gen"] for line in lines if line.lower().startswith("x")):
+        included.append(f".include {bias}")
     values = {"vdd": 1.2, **(parameters or {})}
     added = [".param " + " ".join(f"{name}={value}" for name, value in values.items())]
     return "\n".join([lines[0], header(corner), *included, *body, *added, ".end", ""])
+
+
+def bias_schematic(directory):
+    """The bias generator's schematic, for a bench on the real array."""
+    from tidal_prims.blocks.bias import BIAS_GEN
+
+    path = directory / "bias_gen.spice"
+    path.write_text(BIAS_GEN.circuit().spice())
+    return path
 
 
 def run(deck, directory):
@@ -250,37 +264,12 @@ def test_enables_follow_the_bits_of_units(tmp_path):
 # Check the bias of every bench
 def test_benches_share_one_bias():
     sections = []
-    for bench in ("loop.sp", "leak.sp", "op.sp"):
+    for bench in ("loop.sp", "leak.sp", "op.sp", "budget.sp"):
         text = (BENCHES / bench).read_text()
-        sections.append(text[text.index("* Scale the bias"):text.index("\n", text.index("xdiode "))])
-    assert "bbias" in sections[0]
-    assert sections[0] == sections[1] == sections[2]
-
-
-def sense_ohm(directory, corner):
-    """The bench's sense segment at a corner, measured apart from the benches."""
-    text = (BENCHES / "op.sp").read_text()
-    lines = [line for line in text.splitlines() if line.startswith((".param isense", "isense ", "xsense "))]
-    deck = "\n".join(["sense segment", header(corner), *lines, ".control", "op",
-                      "let sense_v = v(rsense)", "print sense_v", ".endc", ".end", ""])
-    isense = value(re.search(r"^\.param isense = (\S+)$", text, re.MULTILINE).group(1))
-    return figures(run(deck, directory))["sense_v"] / isense
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_bias_follows_one_over_r_squared(tmp_path, corner):
-    text = (BENCHES / "op.sp").read_text()
-    i0 = value(re.search(r"^\.param i0 = (\S+)$", text, re.MULTILINE).group(1))
-    r0 = value(re.search(r"^\.param r0 = (\S+)$", text, re.MULTILINE).group(1))
-    resistance = sense_ohm(tmp_path, corner)
-    measured = one(tmp_path, "op.sp", corner)
-
-    assert measured["ibias_ua"] == pytest.approx(1e6 * i0 * (r0 / resistance) ** 2, rel=1e-5)
-    if corner == "tt":
-        assert resistance == pytest.approx(r0, rel=1e-5)
-    else:
-        # The corner moves R by 10 % or more, so the current moves by 20 % or more
-        assert abs(measured["ibias_ua"] / (1e6 * i0) - 1) > 0.2
+        sections.append(text[text.index("* Bias every unit"):text.index("\n", text.index("xbias "))])
+        assert "bbias" not in text and "isense" not in text, bench
+    assert "xbias vbp vcm vddb 0 bias_gen" in sections[0]
+    assert len(set(sections)) == 1
 
 
 # Read the leak and op benches
@@ -445,7 +434,8 @@ def test_gbw_agrees_with_gm1_over_cc(tmp_path):
     text = (BENCHES / "loop.sp").read_text().replace(".control\n", ".control\n" + "\n".join(hand_lines(SOA_ARRAY, 3)) +
                                                     "\n", 1)
     print("loop on the schematic of soa_array at tt, 1.2 V, 8 units")
-    output = run(prepare("loop.sp", "tt", netlist, {"vdd": 1.2, "units": 8}, text=text), tmp_path)
+    output = run(prepare("loop.sp", "tt", netlist, {"vdd": 1.2, "units": 8}, text=text, bias=bias_schematic(tmp_path)),
+                 tmp_path)
     hand = figures(output)["hand_mhz"]
     measured = figures(post(tmp_path))["gbw_mhz"]
     print(f"gm1/(2 pi Cc) {hand:.2f} MHz, loop {measured:.2f} MHz")

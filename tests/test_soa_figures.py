@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tests.test_soa_benches import BENCHES, prepare, run
+from tests.test_soa_benches import BENCHES, bias_schematic, prepare, run
 from tidal_prims.blocks.soa import SOA_ARRAY, SOA_UNIT, enable_gates
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -349,7 +349,7 @@ def test_deck_ties_the_dummy_as_the_array_does():
 def test_deck_shares_the_bias_of_the_leak_bench():
     def bias(name):
         text = (BENCHES / name).read_text()
-        return text[text.index("* Scale the bias"):text.index("\n", text.index("xdiode "))]
+        return text[text.index("* Bias every unit"):text.index("\n", text.index("xbias "))]
     assert bias("budget.sp") == bias("leak.sp")
 
 
@@ -395,7 +395,7 @@ def test_budget_closes_on_the_schematic_array(tmp_path):
     netlist = tmp_path / "soa_array.spice"
     netlist.write_text(SOA_ARRAY.circuit().spice())
     print("budget deck on the schematic at ff, 1.32 V")
-    run(prepare("budget.sp", "ff", netlist, {"vdd": 1.32}), tmp_path)
+    run(prepare("budget.sp", "ff", netlist, {"vdd": 1.32}, bias=bias_schematic(tmp_path)), tmp_path)
     result = budget.paths(budget.read(tmp_path / budget.DATA))
     print(", ".join(f"{name} {value:.4g}" for name, value in result.items()))
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tests.test_soa_benches import BENCHES, figures, post, prepare, run
+from tests.test_soa_benches import BENCHES, bias_schematic, figures, post, prepare, run
 from tidal_prims.blocks.soa import SOA_ARRAY, SOA_UNIT, SoaUnit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,7 +36,8 @@ def loop_point(tmp_path_factory):
     lines = "\n".join(hand.op_lines(SOA_ARRAY, 3))
     text = (BENCHES / "loop.sp").read_text().replace(".control\n", f".control\n{lines}\n", 1)
     print("loop on the schematic of soa_array at tt, 1.2 V, 8 units, with the operating point of unit U3_0")
-    point = figures(run(prepare("loop.sp", "tt", netlist, {"vdd": 1.2, "units": 8}, text=text), directory))
+    deck = prepare("loop.sp", "tt", netlist, {"vdd": 1.2, "units": 8}, text=text, bias=bias_schematic(directory))
+    point = figures(run(deck, directory))
     return point, figures(post(directory))
 
 

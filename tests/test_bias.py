@@ -1,0 +1,123 @@
+"""Tests of the bias generator's circuit, its start-up and its law"""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tests.test_soa_benches import figures, prepare, run
+from tidal_prims.blocks.bias import BIAS_GEN, BiasGen
+from tidal_prims.blocks.soa import Fingers
+from tidal_prims.tech import DesignError
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests" / "faults" / "no_startup.patch"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import bias_hand  # noqa: E402
+
+# How close the law comes to the schematic's core current; the mirror's and MP2's output conductance are left out
+HAND_TOLERANCE = 0.2
+
+
+def agrees(measured, estimate):
+    return abs(measured / estimate - 1) <= HAND_TOLERANCE
+
+
+def schematic(directory, package=None):
+    """The generator's schematic, written by this tree's package or by a copy of it."""
+    path = directory / "bias_gen.spice"
+    if package is None:
+        path.write_text(BIAS_GEN.circuit().spice())
+        return path
+    done = subprocess.run([sys.executable, "-c", "from tidal_prims.blocks.bias import BIAS_GEN; "
+                           "print(BIAS_GEN.circuit().spice())"], cwd=package, capture_output=True, text=True,
+                          env={"PYTHONPATH": str(package), "PATH": "/usr/bin:/bin"}, timeout=120)
+    assert done.returncode == 0, done.stderr
+    path.write_text(done.stdout)
+    return path
+
+
+def bias(directory, netlist, corner, **parameters):
+    print(f"bias bench on {netlist.name} at {corner}, {parameters}")
+    return figures(run(prepare("bias.sp", corner, netlist, parameters), directory))
+
+
+# Circuit
+def test_ports_and_devices():
+    circuit = BIAS_GEN.circuit()
+    assert circuit.ports == ("VBP", "VCM", "VDDB", "VSS")
+    names = {item.name for item in circuit.devices}
+    assert {"MP1", "MP2", "MD", "MC", "MS1A", "MS1C", "MS2", "MS3", "RCORE", "MIRROR"} <= names
+    assert BIAS_GEN.output_ratio == 16
+
+
+@pytest.mark.parametrize("change, field", [
+    ({"k": 1}, "k"),
+    ({"start_n": Fingers(0.42, 1.0, 0)}, "start_n.fingers"),
+    ({"tail": Fingers(0.3, 1.0, 32)}, "tail.w"),
+], ids=["k of one", "no start-up fingers", "narrow tail"])
+def test_refuses_a_bad_description(change, field):
+    fields = {name: getattr(BIAS_GEN, name) for name in BIAS_GEN.__dataclass_fields__}
+    with pytest.raises(DesignError, match=field):
+        BiasGen(**{**fields, **change})
+
+
+# The law
+def test_law_meets_weak_inversion():
+    ohm, k = 20e3, 4
+    current = bias_hand.law(ohm, 1.0, k)
+    assert current == pytest.approx(bias_hand.UT * math.log(k) / ohm, rel=1e-3)
+
+
+def test_law_meets_strong_inversion():
+    ohm, k, ispec = 20e3, 4, 1e-9
+    current = bias_hand.law(ohm, ispec, k)
+    expected = (2 * bias_hand.UT * (1 - 1 / math.sqrt(k))) ** 2 / (ohm ** 2 * ispec)
+    assert current == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("ohm, ispec, k", [(0, 1e-6, 4), (20e3, -1e-6, 4), (20e3, 1e-6, 1)])
+def test_law_refuses_bad_inputs(ohm, ispec, k):
+    with pytest.raises(bias_hand.HandError):
+        bias_hand.law(ohm, ispec, k)
+
+
+@pytest.mark.parametrize("factor, expected", [(1.0, True), (2.0, False), (0.5, False), (1.19, True), (1.21, False)])
+def test_comparison_refuses_a_factor_of_two(factor, expected):
+    assert agrees(4e-6 * factor, 4e-6) is expected
+
+
+def test_core_current_agrees_with_the_law(tmp_path):
+    hand, ohm, ispec = bias_hand.core_current(BIAS_GEN, "tt")
+    measured = bias(tmp_path, schematic(tmp_path), "tt", vdd=1.2, ramp="100n")
+    # The supply feeds the core's two branches, the output stack and the bench's tail
+    core = 1e-6 * (measured["supply_ua"] - measured["bias_ua"]) / (2 + BIAS_GEN.output_ratio)
+    print(f"R {ohm:.0f} ohm, Ispec {1e6 * ispec:.3f} uA: law {1e6 * hand:.3f} uA, schematic {1e6 * core:.3f} uA")
+    assert agrees(core, hand)
+
+
+# Start-up
+@pytest.mark.parametrize("corner, vdd, ramp, held", [("ss", 1.08, "100n", 0), ("ff", 1.08, "100n", 0),
+                                                     ("ss", 1.08, "100n", 1)],
+                         ids=["ss ramp", "ff ramp", "ss held"])
+def test_schematic_starts(tmp_path, corner, vdd, ramp, held):
+    measured = bias(tmp_path, schematic(tmp_path), corner, vdd=vdd, ramp=ramp, held=held)
+    assert measured["start_ok"] == 1
+    assert measured["end_ua"] == pytest.approx(measured["bias_ua"], rel=0.02)
+
+
+def test_without_its_start_up_branch_the_generator_stays_off(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "tidal_prims", copy / "tidal_prims", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    netlist = schematic(tmp_path, copy)
+    assert "XMS2_0" not in netlist.read_text() and "XMP1_0" in netlist.read_text()
+
+    measured = bias(tmp_path, netlist, "ss", vdd=1.08, ramp="100n", held=1)
+    assert measured["start_ok"] == 0
+    assert measured["end_ua"] < 0.01 * measured["bias_ua"]
