@@ -110,14 +110,36 @@ def test_schematic_starts(tmp_path, corner, vdd, ramp, held):
     assert measured["end_ua"] == pytest.approx(measured["bias_ua"], rel=0.02)
 
 
-def test_without_its_start_up_branch_the_generator_stays_off(tmp_path):
-    copy = tmp_path / "copy"
+# Start-up: the most it may draw once the loop runs
+START_UP_MOST_UA = 1.0
+
+
+@pytest.fixture(scope="module")
+def unstarted(tmp_path_factory):
+    """The schematic of a copy of the package with the deliberate test bug that removes the start-up branch."""
+    folder = tmp_path_factory.mktemp("no_startup")
+    copy = folder / "copy"
     shutil.copytree(ROOT / "tidal_prims", copy / "tidal_prims", ignore=shutil.ignore_patterns("__pycache__"))
     done = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
-    netlist = schematic(tmp_path, copy)
+    netlist = schematic(folder, copy)
     assert "XMS2_0" not in netlist.read_text() and "XMP1_0" in netlist.read_text()
+    return netlist
 
-    measured = bias(tmp_path, netlist, "ss", vdd=1.08, ramp="100n", held=1)
+
+def test_without_its_start_up_branch_the_generator_stays_off(tmp_path, unstarted):
+    measured = bias(tmp_path, unstarted, "ss", vdd=1.08, ramp="100n", held=1)
     assert measured["start_ok"] == 0
     assert measured["end_ua"] < 0.01 * measured["bias_ua"]
+
+
+@pytest.mark.parametrize("corner, vdd", [("ff", 1.32), ("ss", 1.08)])
+def test_start_up_draws_almost_nothing(tmp_path, unstarted, corner, vdd):
+    (tmp_path / "with").mkdir()
+    (tmp_path / "without").mkdir()
+    with_branch = bias(tmp_path / "with", schematic(tmp_path / "with"), corner, vdd=vdd, ramp="100n")
+    without = bias(tmp_path / "without", unstarted, corner, vdd=vdd, ramp="100n")
+    drawn = with_branch["supply_ua"] - without["supply_ua"]
+    print(f"start-up branch draws {drawn:.3f} uA of {with_branch['supply_ua']:.2f} uA at {corner}, {vdd} V")
+    assert without["bias_ua"] == pytest.approx(with_branch["bias_ua"], rel=0.01)
+    assert 0 <= drawn <= START_UP_MOST_UA
