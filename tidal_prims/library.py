@@ -1,5 +1,6 @@
 """Cells of the sign-off configurations"""
 
+from .blocks.bias import BIAS_GEN
 from .blocks.soa import SOA_ARRAY, SOA_UNIT
 from .build import unique
 from .primitives import GuardRing, MimArray, Mirror, Pair, ResArray, Strip, Switch
@@ -38,7 +39,7 @@ PRIMS = (
     MimArray("mim_array_3bit", 3, 4.0, 5.0),
 )
 
-INTEGRATOR1 = (SOA_UNIT, SOA_ARRAY)
+INTEGRATOR1 = (SOA_UNIT, SOA_ARRAY, BIAS_GEN)
 
 CONFIGURATIONS = {"prims": PRIMS, "integrator1": INTEGRATOR1}
 
