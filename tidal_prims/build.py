@@ -12,7 +12,7 @@ FOLDERS = ("gds", "spice", "lef")
 
 
 def uses(cell):
-    rails = {"VDD": "POWER", "VDDA": "POWER", "VSS": "GROUND"}
+    rails = {"VDD": "POWER", "VDDA": "POWER", "VDDB": "POWER", "VSS": "GROUND"}
     return {port: rails.get(port, "SIGNAL") for port in cell.circuit().ports}
 
 

@@ -2,7 +2,7 @@
 
 tidal-prims is a Python library of SKY130 layout primitives for reconfigurable continuous-time delta-sigma modulators. You describe a primitive once, as a frozen dataclass, and get its SPICE netlist, GDS layout and LEF abstract from that one description. The netlist and the drawing take the same field values, so LVS proves that the layout holds exactly the devices and connections that the circuit declares.
 
-The library holds six primitives: the guard ring, the current mirror with dummies, the common-centroid pair, the power-down switch strip, the binary MIM capacitor array and the binary res_high_po array. `tidal-prims method` and `tidal-prims sizing` carry out the design methodology, from the mode table to the first integrator's array sizes (`method/ntf.toml`, `sizing/integrator1.toml`). The first block, the switchable op-amp unit and its 5-bit array, is drawn and sized, and meets every row of its loop bench but the GBW at ss. `signoff/pending` lists every part and specification row that is not built or not met yet.
+The library holds six primitives: the guard ring, the current mirror with dummies, the common-centroid pair, the power-down switch strip, the binary MIM capacitor array and the binary res_high_po array. `tidal-prims method` and `tidal-prims sizing` carry out the design methodology, from the mode table to the first integrator's array sizes (`method/ntf.toml`, `sizing/integrator1.toml`). The first block, the switchable op-amp unit and its 5-bit array, is drawn and sized, and meets every row of its loop bench but the GBW at ss. The constant-gm bias generator that feeds the array's VBP is drawn too, and every bench of the array runs on its extraction. `signoff/pending` lists every part and specification row that is not built or not met yet.
 
 ## Set-up
 
@@ -10,15 +10,17 @@ From the repository's root:
 
 ```
 make        # installs the package and its build backend, builds every layout, netlist and LEF, refreshes views/
-make test   # runs pytest, the guard-ring check and signoff on both configurations
+make test   # runs pytest, the guard-ring check and signoff on both configurations, then prints the GBW spread
 ```
 
-`make` installs tidal-prims in place (`pip install -e`), so `import tidal_prims` and the `tidal-prims` command work from any folder. It needs Python 3.11 or later and pip; numpy, scipy, klayout, pytest, setuptools and wheel come from the package index (`.ci/run` installs them first). `make test` also needs these tools on the PATH:
+`make` installs tidal-prims in place (`pip install -e`), so `import tidal_prims` and the `tidal-prims` command work from any folder. It needs Python 3.11 or later and pip; numpy, scipy, matplotlib, klayout, pytest, pytest-xdist, setuptools and wheel come from the package index (`.ci/run` installs them first). `make test` also needs these tools on the PATH:
 
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction, LEF and the specification's benches |
 | ngspice, Magic, netgen, KLayout | called by `signoff` |
+
+`make test` runs pytest and `signoff run` on as many workers as `nproc` gives (set `JOBS=N` to change it). After the integrator's sign-off, `scripts/spread.py` prints the largest over the least 8-unit GBW of the nine corner and supply points, and fails above 2.0.
 
 The process kit is sky130A under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and is not a sign-off.
 
@@ -26,4 +28,4 @@ The process kit is sky130A under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` 
 
 ## Documentation
 
-The user guide is under `doc/`. `doc/primitives.rst` describes the primitives, their ports and parameters, and shows how to build and sign off cells of your own sizes. `doc/signoff.rst` describes the sign-off, `doc/characterisation.rst` the measured figures, `doc/methodology.rst` the design methodology, `doc/soa.rst` the SOA unit and array, and `doc/design_review.rst` holds the design review table.
+The user guide is under `doc/`. `doc/primitives.rst` describes the primitives, their ports and parameters, and shows how to build and sign off cells of your own sizes. `doc/signoff.rst` describes the sign-off, `doc/characterisation.rst` the measured figures, `doc/methodology.rst` the design methodology, `doc/soa.rst` the SOA unit and array, `doc/bias.rst` the bias generator, and `doc/design_review.rst` holds the design review table.
