@@ -143,3 +143,29 @@ def test_start_up_draws_almost_nothing(tmp_path, unstarted, corner, vdd):
     print(f"start-up branch draws {drawn:.3f} uA of {with_branch['supply_ua']:.2f} uA at {corner}, {vdd} V")
     assert without["bias_ua"] == pytest.approx(with_branch["bias_ua"], rel=0.01)
     assert 0 <= drawn <= START_UP_MOST_UA
+
+
+# The extraction against the schematic, at a corner other than the law's
+SECOND_TOLERANCE = 0.02
+
+
+def test_extraction_agrees_with_the_schematic(tmp_path):
+    if not (ROOT / "build" / "gds" / "bias_gen.gds").is_file():
+        pytest.fail("build/gds/bias_gen.gds is missing: run make build first")
+    print("bias bench on the extraction at ss, 1.08 V (signoff sim)")
+    done = subprocess.run(["signoff", "sim", "signoff/integrator1.toml", "bias", "--corner", "ss", "--at", "vdd=1.08",
+                           "--at", "ramp=100n", "--out", str(tmp_path / "sim")], cwd=ROOT, capture_output=True,
+                          text=True, timeout=600)
+    assert done.returncode == 0, done.stdout[-500:] + done.stderr[-500:]
+    log = (tmp_path / "sim" / "spec" / "bias" / "ss_ramp_100n_vdd_1.08" / "run.log").read_text()
+    extracted = figures("\n".join(line for line in log.splitlines() if line.startswith(("bias_ua", "supply_ua"))))
+    (tmp_path / "schematic").mkdir()
+    drawn = bias(tmp_path / "schematic", schematic(tmp_path / "schematic"), "ss", vdd=1.08, ramp="100n")
+    print(f"extracted {extracted}, schematic bias_ua {drawn['bias_ua']:.4f}, supply_ua {drawn['supply_ua']:.3f}")
+    for name in ("bias_ua", "supply_ua"):
+        assert abs(extracted[name] / drawn[name] - 1) <= SECOND_TOLERANCE, name
+
+
+@pytest.mark.parametrize("factor, expected", [(1.0, True), (1.019, True), (1.021, False), (2.0, False), (0.5, False)])
+def test_second_comparison_refuses_a_factor_of_two(factor, expected):
+    assert (abs(factor - 1) <= SECOND_TOLERANCE) is expected
