@@ -10,7 +10,10 @@ was changed as each fix says. Two further cases, R17 and R18, were found later
 by reading the plan and the specification, without simulation.
 
 The layout primitives (guard ring, mirror, common-centroid pair, switch strip,
-MIM array and res_high_po array) and the SOA unit and array are built so far.
+MIM array and res_high_po array), the SOA unit and array and the bias
+generator are built so far. Rows S1 to S3 come from the review of the plan's
+second pass after the first SOA array, and the rows after them from an
+independent review of the bias generator's plan, made before its layout.
 For every other part the table names the specification row or the planned
 test that will cover the finding, and marks it not built yet. A row
 is named by configuration, check and row, so ``integrator1:spec:phase_margin``
@@ -79,13 +82,15 @@ Findings
        and loses half its current.
      - serious
      - The design aims at gm1/Cc near 55 MHz at nominal R and C, with VCM near
-       0.4 V and a long, wide tail. Until the generator exists, the
-       testbenches feed IBIAS scaled as 1/R^2 for the corner.
+       0.4 V and a long, wide tail. The bias generator is a constant-gm beta
+       multiplier at the pair's inversion coefficient, with a copy of the
+       tail and a pair half in its output stack (:doc:`bias`).
      - ``integrator1:spec:gbw`` at ss and 1.08 V, against the specification's
-       40 MHz limit, misses with 19.0 MHz (22.5 MHz at 1.2 V) on the extracted
-       array (``signoff sim``, 2026-12-20). The 1/R^2 bias of the
-       benches moves the pair's gm by 1.77 times from ss to ff, because the
-       pair works in weak inversion. See R33 for why Cc cannot come down.
+       40 MHz limit, still misses: 29.9 MHz on the extracted generator and
+       array (``signoff sim -j 5 signoff/integrator1.toml loop leak op bias
+       --out build/after``, 2026-12-20), 19.0 MHz on the first array's 1/R^2
+       bench bias. ``scripts/spread.py`` prints the spread of the 8-unit GBW
+       on every sign-off. See R33 for why Cc cannot come down.
    * - R5
      - A 1 um CMOS capacitor switch at VG = 0.54 V measured 178 kOhm at ss and
        1.08 V. At the UMTS code its time constant reaches 57 percent of the
@@ -246,12 +251,15 @@ Findings
        the limit, so a generator with 10 percent less gm at 1.08 V leaves
        38 MHz while the gbw row still passes.
      - serious
-     - Once the bias generator is built, the loop bench drives VBP from the
-       extracted generator and buffer at every corner and supply. The
-       calculated 1/R^2 current is kept only as a comparison.
-     - ``integrator1:spec:gbw``, ``integrator1:spec:dc_gain`` and
-       ``integrator1:spec:phase_margin`` on the generator-fed bench. Not
-       built yet.
+     - Done. The loop, leak, op and budget benches drive VBP from the
+       extracted generator (``xbias vbp vcm vddb 0 bias_gen``) at every corner
+       and supply, and the calculated current has left the benches.
+     - ``integrator1:spec:gbw``, ``integrator1:spec:dc_gain``,
+       ``integrator1:spec:phase_margin`` and
+       ``integrator1:spec:array_off_current`` on the generator-fed benches
+       (run ``build/after`` above), and
+       ``tests/test_soa_benches.py::test_benches_share_one_bias``, which
+       fails where a bench holds another bias or a behavioural source.
    * - R19
      - In the signoff run of 2026-12-19, the mirrors' ratio error with the
        output at mid-supply is 3.82 % at ss and 1.40 % at ff, above the specification's 1 % mirror-ratio limit.
@@ -526,3 +534,35 @@ Findings
      - The clamp of R36 bounds the kick to Cc x (VOUT - STAGE1).
      - Both cases with their twins in the wake bench at 1, 8 and 31 units. Not
        built yet.
+   * - S1
+     - A constant-gm generator does not remove the supply term. With a bench
+       bias that did not move with VDDA, the first array's 8-unit GBW fell by
+       1.25 to 1.29 times from 1.32 V to 1.08 V, because the tail and the pair
+       share about 0.46 V at 1.08 V and the tail loses current below about
+       0.2 V of VSD.
+     - serious
+     - The generator's output stack holds a copy of the tail and a pair half
+       at the unit's own headroom (:doc:`bias`), and the generator is judged
+       by the unit's 8-unit GBW over the nine corner and supply points. The
+       tail current now moves by 2 to 5 percent from 1.08 V to 1.32 V, and
+       the spread of the 8-unit GBW fell from 3.62 to 1.77.
+     - ``scripts/spread.py`` after every sign-off of integrator1, which fails
+       above 2.0 (``tests/test_spread.py``), and the runs
+       ``build/after`` (1.77) and the first array's ``signoff sim`` at
+       56eb2cd (3.62), both 2026-12-20.
+   * - S2
+     - The load budget was below what the devices alone put on VOUT and VG:
+       about 2.6 pF of devices on VOUT and 0.83 pF of input pair gate on VG.
+     - serious
+     - The array's second layout, to a budget per part, with the second
+       stage's gm raised about 1.3 times.
+     - The offload bench's rows per node and ``integrator1:spec:gbw``. Not
+       built yet.
+   * - S3
+     - The shorted-Miller fault entries took 31 minutes on one core, and the
+       phase-margin entry runs only at a release, because a layout fault runs
+       on Magic's netlist of 6,556 fingers.
+     - minor
+     - 1,000 fingers or fewer in the array's second layout, each fault entry
+       timed, and the phase-margin entry back in CI once it fits.
+     - The timed CI run and the faults check. Not built yet.

@@ -15,4 +15,5 @@ signed off by DRC, LVS, extraction and the specification's benches.
    characterisation
    methodology
    soa
+   bias
    design_review

@@ -129,8 +129,8 @@ as its part lands and passes. No release is cut while the list holds a row.
 Rules for benches not built yet
 -------------------------------
 
-Two rules from the second review of the plan (rows R17 and R18 of the design
-review) bind benches that are not written yet.
+A rule from the second review of the plan (row R17 of the design review)
+binds the wake bench, which is not written yet.
 
 The wake bench closes a DC path in both runs, the one under test and its
 always-on twin, with the same bench resistor of about R_int1 from VOUT to VG.
@@ -138,10 +138,9 @@ Its input step keeps the twin in its linear swing, and a run fails if the twin
 clips or has not settled. Without that path a slow array and the twin reach the
 same rail and agree, and a small error at VG decays only over R x C x gain.
 
-Once the bias generator is built, the loop bench drives VBP from the extracted
-generator and buffer at every corner and supply. The calculated 1/R^2 current
-stays only as a comparison, because it carries no supply, mirror or buffer
-error and would hide a GBW shortfall at ss.
+Row R18's rule is met: the loop, leak, op and budget benches drive VBP from
+the extracted bias generator at every corner and supply, and no behavioural
+bias is left in them (:doc:`bias`).
 
 State of the primitives
 -----------------------

@@ -7,8 +7,10 @@ Data Converters" describes. Each unit is a two-stage Miller amplifier that
 turns off by pulling every gate, and bit k of the 5-bit array turns on 2^k
 units. Both cells pass DRC, LVS and extraction. On the extracted array the DC
 gain, the phase margin and the off current meet the specification, and the
-phase margin also holds with the output moved through its swing. The GBW with
-8 units misses it at ss (19.0 MHz at 1.08 V against 40 MHz). The sections
+bias generator holds the spread of the GBW over corners and supplies to 1.77.
+The GBW with 8 units misses the specification at ss (29.9 MHz at 1.08 V
+against 40 MHz), and the phase margin with VOUT in mid-swing misses the
+project's own stretch row at ss. The sections
 below give the sizing, the measured figures and the fourteen attempts behind
 the GBW miss.
 
@@ -223,18 +225,19 @@ netlist (review row R32).
 Measured figures
 ----------------
 
-The benches feed VBP from a PMOS diode whose current follows 1/R^2 of a
-res_high_po sense segment (review row R4). The loop bench
-(``benches/loop.sp`` with ``benches/loop_gain.py``) measures the loop gain with
-a Tian probe in unity feedback into 1 pF with every off unit in place. Its
-probe holds VOUT at ``vout_level`` (VCM by default) while the loop holds VG at
-VCM, and the project's own stretch row ``phase_margin_swing`` moves VOUT to
-0.15, 0.53 and 0.93 V at 1.08 V. The leak bench holds VOUT and VG at 0.4 V with
-every unit off. The op bench shares the supply current over the 8 units on.
-The figures below come from ``signoff sim -j 4 signoff/integrator1.toml loop
-leak op`` on 2026-12-20, on the merged extraction of the final unit. Each range
-runs over the unit counts of the row (1 to 31 for the phase margin, 1, 8 and
-31 for the DC gain, 8 for the GBW).
+The benches feed VBP from the extracted bias generator (:doc:`bias`) on its
+own supply VDDB. The loop bench (``benches/loop.sp`` with
+``benches/loop_gain.py``) measures the loop gain with a Tian probe in unity
+feedback into 1 pF with every off unit in place. Its probe holds VOUT at
+``vout_level`` (VCM by default) while the loop holds VG at VCM, and the
+project's own stretch row ``phase_margin_swing`` moves VOUT to 0.15, 0.53 and
+0.93 V at 1.08 V. The leak bench holds VOUT and VG at 0.4 V with every unit
+off. The op bench shares the supply current over the 8 units on. The figures
+below come from ``signoff sim -j 5 signoff/integrator1.toml loop leak op bias
+--out build/after`` on 2026-12-20, on the merged extraction of the array and
+the extraction of the generator. Each range runs over the unit counts of the
+row (1 to 31 for the phase margin, 1, 8 and 31 for the DC gain, 8 for the
+GBW).
 
 .. list-table::
    :header-rows: 1
@@ -246,40 +249,109 @@ runs over the unit counts of the row (1 to 31 for the phase margin, 1, 8 and
      - 1.32 V
    * - dc_gain (50 dB or more)
      - tt / ss / ff
-     - 55.64 / 56.94 / 52.55 dB
-     - 56.74 / 57.79 / 54.19 dB
-     - 57.48 / 58.32 / 55.37 dB
+     - 55.43 / 56.54 / 52.95 dB
+     - 56.69 / 57.72 / 54.60 dB
+     - 57.45 / 58.30 / 55.71 dB
    * - gbw (40 MHz or more)
      - tt / ss / ff
-     - **31.8** / **19.0** / 54.0 MHz
-     - **36.6** / **22.5** / 61.9 MHz
-     - **39.7** / **24.6** / 68.8 MHz
+     - **37.7** / **29.9** / 46.1 MHz
+     - **38.8** / **30.1** / 49.0 MHz
+     - 41.7 / **32.1** / 52.9 MHz
    * - phase_margin, least (55 degrees or more)
      - tt / ss / ff
-     - 61.9 / 65.0 / 59.9 degrees
-     - 60.9 / 63.5 / 58.8 degrees
-     - 60.7 / 63.3 / 58.4 degrees
+     - 62.5 / 68.0 / 58.8 degrees
+     - 60.9 / 64.9 / 57.6 degrees
+     - 60.6 / 64.4 / 57.2 degrees
    * - phase_margin_swing, own stretch, least (55 degrees or more)
      - tt / ss / ff
-     - 63.1 / 64.8 / 60.3 degrees
+     - 63.7 / **49.0** / 59.3 degrees
      -
      -
    * - array_off_current (1 uA or less)
      - tt / ss / ff
      - 0.048 / 0.008 / 0.447 uA
      - 0.050 / 0.009 / 0.469 uA
-     - 0.053 / 0.010 / 0.492 uA
+     - 0.053 / 0.010 / 0.491 uA
    * - unit_current, stretch (40 uA or less)
      - tt / ss / ff
-     - 79.5 / 60.5 / 110.2 uA
-     - 81.4 / 62.4 / 112.4 uA
-     - 82.9 / 63.8 / 114.2 uA
+     - 87.3 / 84.3 / 100.4 uA
+     - 84.0 / 74.3 / 99.6 uA
+     - 84.7 / 73.7 / 101.3 uA
 
-The least phase margin is 58.4 degrees with one unit at ff and 1.32 V. With 8
-or more units it exceeds 80 degrees. The GBW misses at ss at every supply and
-at tt. The off current meets the plan's 0.5 uA budget at ff and 1.32 V with 2
-percent to spare. The DC gain falls to 34 to 47 dB with VOUT at 0.15 or 0.93 V
-(the stage-2 devices leave saturation there), which no row judges.
+The least phase margin is 57.2 degrees with one unit at ff and 1.32 V. The
+GBW misses at ss at every supply and at tt below 1.32 V. The off current meets
+the plan's 0.5 uA budget at ff and 1.32 V, and the generator adds nothing to
+it, because it sits on VDDB. The DC gain falls to 34 to 47 dB with VOUT at
+0.15 or 0.93 V (the stage-2 devices leave saturation there), which no row
+judges.
+
+The own stretch row ``phase_margin_swing`` now misses at ss, 1.08 V, 31 units
+and VOUT at 0.53 V (49.0 degrees). The generator gives the pair more current
+at ss than the first array's 1/R^2 bench bias did, so gm1 rises while the
+Miller gate's resistance, highest in mid-swing at 1.08 V, stays: review row
+R35's rule gm1 (Rz + R_gate - 1/gm2) < 1 holds with less room. The array's
+second layout must hold it.
+
+Before and after the generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same extracted array, first on the 1/R^2 bench bias of the first pass
+(``signoff sim -j 2 signoff/integrator1.toml loop leak op`` at commit 56eb2cd,
+2026-12-20), then on the generator (run ``build/after`` above). The spread is
+the largest over the least 8-unit GBW of the nine points, which
+``scripts/spread.py`` prints after every sign-off and fails above 2.0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - gbw, 8 units (MHz), before / after
+     - phase_margin, least (degrees), before / after
+     - array_off_current (uA), before / after
+   * - ss, 1.08 V
+     - 19.03 / 29.92
+     - 65.0 / 68.0
+     - 0.0081 / 0.0081
+   * - ss, 1.2 V
+     - 22.54 / 30.09
+     - 63.5 / 64.9
+     - 0.0089 / 0.0089
+   * - ss, 1.32 V
+     - 24.59 / 32.07
+     - 63.3 / 64.4
+     - 0.0097 / 0.0097
+   * - tt, 1.08 V
+     - 31.81 / 37.65
+     - 61.9 / 62.5
+     - 0.0475 / 0.0475
+   * - tt, 1.2 V
+     - 36.57 / 38.80
+     - 60.9 / 60.9
+     - 0.0503 / 0.0503
+   * - tt, 1.32 V
+     - 39.68 / 41.66
+     - 60.7 / 60.6
+     - 0.0531 / 0.0531
+   * - ff, 1.08 V
+     - 53.96 / 46.14
+     - 59.9 / 58.8
+     - 0.4467 / 0.4467
+   * - ff, 1.2 V
+     - 61.90 / 48.95
+     - 58.8 / 57.6
+     - 0.4692 / 0.4691
+   * - ff, 1.32 V
+     - 68.83 / 52.90
+     - 58.4 / 57.2
+     - 0.4916 / 0.4915
+   * - spread of the 8-unit GBW
+     - 3.62 / 1.77
+     -
+     -
+
+The unit's tail and source need no other finger count for the generator: a
+unit's supply current at tt and 1.2 V is 84.0 uA on the generator against
+81.4 uA on the first pass's bench bias.
 
 Attempts on the loop rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -495,11 +567,13 @@ figure above.
 Open items
 ----------
 
-- The GBW row misses at ss and at tt (19.0 MHz at ss and 1.08 V, 36.6 MHz at
-  tt and 1.2 V). The load of the off units sets the one-unit margin, which
+- The GBW row misses at ss and at tt (29.9 MHz at ss and 1.08 V, 38.8 MHz at
+  tt and 1.2 V, on the generator). The load of the off units sets the one-unit margin, which
   sets Cc. The next step is a unit with less wiring and fewer devices on VOUT
   and VG (review row R33). A faster unit also serves review row R28.
-- The stretch row unit_current misses (60.5 to 114.2 uA against 40 uA).
+- The stretch row unit_current misses (73.7 to 101.3 uA against 40 uA).
+- The own stretch row phase_margin_swing misses at ss, 1.08 V, 31 units and
+  VOUT at 0.53 V (49.0 degrees) since the generator (review row R35).
 - The wake bench must cover turning units off and on away from VCM (review
   rows R36 and R37).
 - The shorted-Miller entry on phase_margin runs only with ``--release``: a

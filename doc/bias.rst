@@ -1,0 +1,195 @@
+Bias generator
+==============
+
+``bias_gen`` makes VBP, the gate voltage of every SOA unit's tail and
+second-stage source. It is a PMOS beta multiplier whose reference devices work
+at the input pair's inversion coefficient, so the pair's gm times the
+generator's resistor stays nearly constant over the corners, and the GBW
+follows 1/(R C) instead of the current. Its output stack copies one unit's
+tail and one pair half, so VBP sets the right tail current at the unit's own
+headroom, also at 1.08 V. The cell sits on its own supply VDDB, so the
+array's off current on VDDA can be measured alone.
+
+On the extracted array, the generator brings the spread of the 8-unit GBW over
+the nine corner and supply points from 3.62 to 1.77, and the GBW at ss and
+1.08 V from 19.0 MHz to 29.9 MHz. The specification's 40 MHz is still missed
+there. That is the array's load, which the second layout of the array
+addresses (see :doc:`soa`).
+
+Circuit
+-------
+
+.. figure:: cells/bias_gen.png
+   :width: 95%
+
+   bias_gen, 170.67 um x 45.91 um
+
+``BiasGen`` in ``tidal_prims/blocks/bias.py`` holds three parts:
+
+* The core. MP1 is a PMOS diode (net PB). MP2, k times as wide, has the
+  res_high_po resistor from VDDB to its source (RS). The NMOS mirror's diode
+  (NB) takes MP2's current, and its second branch feeds MP1, so both carry the
+  core current I.
+* The output stack. The mirror's third branch sinks 16 I from VBP through MC
+  and MD. MD (gate VBP, source VDDB) is a scaled tail. MC (gate VCM, body
+  VDDB) is a scaled pair half at the pair's current per square, so MD's drain
+  X sits where a unit's tail drain sits, and MD works at the tail's
+  source-drain voltage. VBP is then the gate voltage at which a tail carries
+  its share of 16 I at the unit's headroom. VBP's impedance is about 1/gm of
+  MD.
+* The start-up. A chain of three long PMOS devices pulls SU up while NB is
+  low, and MS3 then drives current from PB into NB until the loop conducts.
+  Once NB rises, MS2 pulls SU down and MS3 turns off.
+
+.. list-table:: Sizes (``BIAS_GEN``), pfet_01v8_lvt and nfet_01v8_lvt
+   :header-rows: 1
+
+   * - Device
+     - Fingers x W/L (um)
+     - Reason
+   * - MP1
+     - 6 x 12/2
+     - W/L of 36 at the core current: the pair half's current per square
+   * - MP2
+     - 24 x 12/2 (k = 4)
+     - L of 2 um: at 0.65 um, MP2's drain-induced shift moved the tail current
+       by 21 percent from 1.08 V to 1.32 V at ss
+   * - Resistor
+     - res_high_po_0p69, 33 um
+     - sets the tail current at tt near the first array's
+   * - Mirror
+     - 4 x 2/4 a unit, branches 1 : 1 : 16, two rows
+     - L of 4 um holds the mirror ratio while MN1's drain follows VDDB
+   * - MD
+     - 32 x 3/1
+     - four tails' W/L at 16 I (about 64 uA at tt)
+   * - MC
+     - 60 x 6/0.65
+     - the pair half's L and current per square at 16 I
+   * - MS1A to MS1C
+     - 3 in series, 0.42/8 each
+     - a weak pull-up, under 0.5 uA once the loop runs
+   * - MS2, MS3
+     - 1 x 0.42/1 each
+     -
+
+.. list-table:: Ports of ``.subckt bias_gen VBP VCM VDDB VSS``
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - VBP
+     - output, the gate voltage of every unit's tail and second-stage source
+   * - VCM
+     - input, the common-mode level, the gate of the pair-half copy MC
+   * - VDDB
+     - supply of the generator, at the level of VDDA
+   * - VSS
+     - ground
+
+The layout is drawn from the library's primitives. The two-row NMOS mirror
+runs across the bottom, the core and the start-up NMOS sit above it with their
+PB and NB tracks level, and the pair-half and tail copies sit on the right. The
+resistor is a one-bit ``ResArray`` turned on its side beside the start-up
+PMOS. Every device row has end dummies inside its own guard ring. The four
+pins are metal 4 buses across the cell, VBP 1 um wide, and PB and NB carry
+text labels, so a bench can set initial conditions on them in the extracted
+netlist. DRC, LVS, extraction and LEF are clean (``signoff run
+signoff/integrator1.toml``), and Magic's netlist holds 216 devices, the same
+count as the schematic.
+
+Regime and law
+--------------
+
+The input pair works in moderate inversion, so the core does too. MP1 and MP2
+have their bulk on VDDB, so MP2's source sits I R below its bulk, and EKV's
+source-referred law gives
+
+.. math::
+
+   I R = U_T \left[ F\!\left(\frac{I}{I_{spec}}\right) - F\!\left(\frac{I}{k I_{spec}}\right) \right],
+   \qquad F(i) = 2q + \ln q, \quad i = q^2 + q,
+
+with I_spec MP1's specific current. In weak inversion this reduces to
+I R = U_T ln k, and in strong inversion to
+I = (2 U_T (1 - 1/sqrt(k)))^2 / (R^2 I_spec). ``scripts/bias_hand.py`` takes R
+from the kit's resistor model (16.07 kOhm at tt) and I_spec from MP1's
+source transconductance in the kit's model (2.14 uA at tt, q = 0.86, an
+inversion coefficient of about 1.6), and solves the law for 3.45 uA. The
+schematic's core current at tt and 1.2 V is 4.03 uA, 17 percent higher,
+because the law leaves out MP2's and the mirror's output conductance
+(``tests/test_bias.py::test_core_current_agrees_with_the_law``, which allows
+20 percent and refuses a factor of two).
+
+MP1 carries 4.03 uA at a W/L of 36, 0.112 uA per square. A pair half carries
+half of the 9.63 uA tail at a W/L of 36.9, 0.131 uA per square. Both work at
+nearly one inversion coefficient, so the pair's gm times R follows the core's.
+
+At ss and 1.08 V, the extracted generator and the schematic give the same tail
+current, 8.2303 uA, and supply current, 67.55 uA
+(``tests/test_bias.py::test_extraction_agrees_with_the_schematic``, a second
+simulation at a corner other than the law's).
+
+Operating point
+---------------
+
+These figures come from ``signoff sim -j 5 signoff/integrator1.toml loop leak
+op bias --out build/after`` on the extracted generator and the merged
+extraction of the array (2026-12-20). The tail current is that of one unit's
+tail in the bias bench, with its drain held by both pair halves at VCM.
+
+.. list-table:: Tail current and generator supply current (bias bench)
+   :header-rows: 1
+
+   * - Corner
+     - Tail at 1.08 / 1.2 / 1.32 V (uA)
+     - Generator and tail from VDDB at 1.2 V (uA)
+   * - ss
+     - 8.23 / 8.22 / 8.41
+     - 69.9
+   * - tt
+     - 9.50 / 9.63 / 9.88
+     - 82.2
+   * - ff
+     - 11.46 / 11.69 / 12.01
+     - 100.0
+
+The supply term that review row S1 describes is gone from the tail: the tail
+current moves by 2 to 5 percent from 1.08 V to 1.32 V, where the first array's
+bench bias lost tail current at 1.08 V. The 8-unit GBW still rises by 7 to 15
+percent from 1.08 V to 1.32 V (see :doc:`soa`). Part of that is the tail
+current's own 2 to 5 percent; the rest comes from parts of the unit that the
+generator does not set, and was not separated here.
+
+Start-up
+--------
+
+The bias bench (``benches/bias.sp``) ramps VDDB and VCM from zero in 100 ns or
+1 ms, or with ``held = 1`` starts at full supply with PB at VDDB and NB at 0 V
+through initial conditions, the state in which the loop carries no current.
+It prints ``start_ok``, 1 where the tail current 10 us after the ramp reaches
+90 percent of the operating point at full supply, and the current itself. The
+specification's stretch row ``bias_start`` (both ramps) and the own row
+``bias_start_held`` are met at every corner and supply in the run above.
+
+A copy of the package with the deliberate test bug
+``tests/faults/no_startup.patch``, which removes the start-up branch, stays at
+zero current from the held state (``start_ok = 0`` at ss and 1.08 V,
+``tests/test_bias.py``). Once the loop runs, the start-up branch draws 0.449 uA
+at ff and 1.32 V and 0.112 uA at ss and 1.08 V, the difference of the supply
+current with and without it
+(``tests/test_bias.py::test_start_up_draws_almost_nothing``, which fails above
+1 uA).
+
+VBP kick and recovery
+---------------------
+
+Waking units connect gates that sat at VDDA to VBP. The kick bench
+(``benches/kick.sp``) wakes 1, 8 or 31 units at once from every unit off, on
+the extracted array and generator, and prints the kick and the time after the
+enable edge until VBP stays within 1 mV and 5 mV of its final level. 1 mV on
+VBP is about 1.5 percent of the tail current. No row runs it, because a run
+takes about 50 s on the merged array. It is a term of the wake budget, which
+the wake row will judge once the block and its wake bench exist.
+
+.. include:: bias/kick.rst
