@@ -22,7 +22,7 @@ Circuit
 .. figure:: cells/bias_gen.png
    :width: 95%
 
-   bias_gen, 170.67 um x 45.91 um
+   bias_gen, 302.83 um x 45.91 um
 
 ``BiasGen`` in ``tidal_prims/blocks/bias.py`` holds three parts:
 
@@ -48,30 +48,35 @@ Circuit
      - Fingers x W/L (um)
      - Reason
    * - MP1
-     - 6 x 12/2
-     - W/L of 36 at the core current: the pair half's current per square
+     - 12 x 12/2
+     - W/L of 72 at the core current: the pair half's current per square
    * - MP2
-     - 24 x 12/2 (k = 4)
+     - 48 x 12/2 (k = 4)
      - L of 2 um: at 0.65 um, MP2's drain-induced shift moved the tail current
        by 21 percent from 1.08 V to 1.32 V at ss
    * - Resistor
-     - res_high_po_0p69, 33 um
+     - res_high_po_0p69, 15.7 um
      - sets the tail current at tt near the first array's
    * - Mirror
      - 4 x 2/4 a unit, branches 1 : 1 : 16, two rows
      - L of 4 um holds the mirror ratio while MN1's drain follows VDDB
    * - MD
-     - 32 x 3/1
-     - four tails' W/L at 16 I (about 64 uA at tt)
+     - 64 x 3/1
+     - eight tails' W/L at 16 I (about 129 uA at tt), for VBP's recovery
+       after a kick
    * - MC
-     - 60 x 6/0.65
+     - 120 x 6/0.65
      - the pair half's L and current per square at 16 I
    * - MS1A to MS1C
      - 3 in series, 0.42/8 each
      - a weak pull-up, under 0.5 uA once the loop runs
-   * - MS2, MS3
-     - 1 x 0.42/1 each
-     -
+   * - MS2
+     - 1 x 0.42/2
+     - weak, so that SU stays high until the core is well on its way
+   * - MS3
+     - 10 x 0.42/2
+     - injects enough to start from the held state within about 4 us at ss
+       and 1.08 V on the schematic
 
 .. list-table:: Ports of ``.subckt bias_gen VBP VCM VDDB VSS``
    :header-rows: 1
@@ -113,20 +118,20 @@ source-referred law gives
 with I_spec MP1's specific current. In weak inversion this reduces to
 I R = U_T ln k, and in strong inversion to
 I = (2 U_T (1 - 1/sqrt(k)))^2 / (R^2 I_spec). ``scripts/bias_hand.py`` takes R
-from the kit's resistor model (16.07 kOhm at tt) and I_spec from MP1's
-source transconductance in the kit's model (2.14 uA at tt, q = 0.86, an
-inversion coefficient of about 1.6), and solves the law for 3.45 uA. The
-schematic's core current at tt and 1.2 V is 4.03 uA, 17 percent higher,
-because the law leaves out MP2's and the mirror's output conductance
+from the kit's resistor model (7.92 kOhm at tt) and I_spec from MP1's
+source transconductance in the kit's model (4.32 uA at tt, an inversion
+coefficient of about 1.6), and solves the law for 7.02 uA. The schematic's
+core current at tt and 1.2 V is 8.03 uA, 14 percent higher, because the law
+leaves out MP2's and the mirror's output conductance
 (``tests/test_bias.py::test_core_current_agrees_with_the_law``, which allows
 20 percent and refuses a factor of two).
 
-MP1 carries 4.03 uA at a W/L of 36, 0.112 uA per square. A pair half carries
-half of the 9.63 uA tail at a W/L of 36.9, 0.131 uA per square. Both work at
+MP1 carries 8.03 uA at a W/L of 72, 0.112 uA per square. A pair half carries
+half of the 9.5 uA tail at a W/L of 36.9, 0.129 uA per square. Both work at
 nearly one inversion coefficient, so the pair's gm times R follows the core's.
 
 At ss and 1.08 V, the extracted generator and the schematic give the same tail
-current, 8.2303 uA, and supply current, 67.55 uA
+current, 8.2605 uA, and supply current, 127.22 uA
 (``tests/test_bias.py::test_extraction_agrees_with_the_schematic``, a second
 simulation at a corner other than the law's).
 
@@ -175,8 +180,8 @@ specification's stretch row ``bias_start`` (both ramps) and the own row
 A copy of the package with the deliberate test bug
 ``tests/faults/no_startup.patch``, which removes the start-up branch, stays at
 zero current from the held state (``start_ok = 0`` at ss and 1.08 V,
-``tests/test_bias.py``). Once the loop runs, the start-up branch draws 0.449 uA
-at ff and 1.32 V and 0.112 uA at ss and 1.08 V, the difference of the supply
+``tests/test_bias.py``). Once the loop runs, the start-up branch draws 0.448 uA
+at ff and 1.32 V and 0.111 uA at ss and 1.08 V, the difference of the supply
 current with and without it
 (``tests/test_bias.py::test_start_up_draws_almost_nothing``, which fails above
 1 uA).

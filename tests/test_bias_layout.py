@@ -120,7 +120,7 @@ def test_each_device_group_gets_its_own_row():
     gen = BIAS_GEN
     assert counts == {"core": (1 + gen.k) * gen.core.fingers + 2, "tail": gen.tail.fingers + 2,
                       "half": gen.half.fingers + 2, "start_p": START_CHAIN * gen.start_p.fingers + 2,
-                      "start_n": 2 * gen.start_n.fingers + 2}
+                      "start_n": gen.start_n.fingers + 1 + 2}
 
 
 # Internal nets and VBP

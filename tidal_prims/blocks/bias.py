@@ -22,7 +22,8 @@ class BiasGen:
     NMOS mirror's diode (NB) takes MP2's current, its branch 1 feeds MP1, and its branch 2 sinks the output
     current from VBP. Output stack: MD, gate VBP, is a scaled tail; MC, gate VCM, is a scaled pair half at the
     pair's current density, so MD works at the tail's source-drain voltage. Start-up: a long pull-up raises SU
-    while NB is low, and MS3 then drives current from PB into NB.
+    while NB is low, and MS3 (start_n) then drives current from PB into NB until MS2, one finger of start_n's size,
+    pulls SU down.
     """
     name: str
     core: Fingers
@@ -90,7 +91,7 @@ class BiasGen:
             *(Mos(f"MS1{chr(ord('A') + index)}", P, chain[index + 1], "VSS", chain[index], "VDDB", start_pw,
                   start_pl, self.start_p.fingers) for index in range(START_CHAIN)),
             Mos("MS1DUMMY", P, "VDDB", "VDDB", "VDDB", "VDDB", start_pw, start_pl, 2),
-            Mos("MS2", N, "SU", "NB", "VSS", "VSS", start_nw, start_nl, self.start_n.fingers),
+            Mos("MS2", N, "SU", "NB", "VSS", "VSS", start_nw, start_nl, 1),
             Mos("MS3", N, "PB", "SU", "NB", "VSS", start_nw, start_nl, self.start_n.fingers),
             Mos("MSDUMMY", N, "VSS", "VSS", "VSS", "VSS", start_nw, start_nl, 2),
         ]
@@ -104,12 +105,12 @@ class BiasGen:
 
 BIAS_GEN = BiasGen(
     name="bias_gen",
-    core=Fingers(12.0, 2.0, 6),
+    core=Fingers(12.0, 2.0, 12),
     k=4,
-    resistor=ResArray("bias_gen_r", 1, 0.69, 33.0),
+    resistor=ResArray("bias_gen_r", 1, 0.69, 15.7),
     mirror=Mirror("bias_gen_mirror", N, 2.0, 4.0, 4, (1, 1, 16), rows=2),
-    tail=Fingers(3.0, 1.0, 32),
-    half=Fingers(6.0, 0.65, 60),
+    tail=Fingers(3.0, 1.0, 64),
+    half=Fingers(6.0, 0.65, 120),
     start_p=Fingers(0.42, 8.0, 1),
-    start_n=Fingers(0.42, 1.0, 1),
+    start_n=Fingers(0.42, 2.0, 10),
 )
