@@ -11,8 +11,8 @@ headroom, also at 1.08 V. The cell sits on its own supply VDDB, so the
 array's off current on VDDA can be measured alone.
 
 On the extracted array, the generator brings the spread of the 8-unit GBW over
-the nine corner and supply points from 3.62 to 1.77, and the GBW at ss and
-1.08 V from 19.0 MHz to 29.9 MHz. The specification's 40 MHz is still missed
+the nine corner and supply points from 3.62 to 1.73, and the least GBW at ss
+from 19.0 MHz to 30.2 MHz. The specification's 40 MHz is still missed
 there. That is the array's load, which the second layout of the array
 addresses (see :doc:`soa`).
 
@@ -150,20 +150,20 @@ tail in the bias bench, with its drain held by both pair halves at VCM.
      - Tail at 1.08 / 1.2 / 1.32 V (uA)
      - Generator and tail from VDDB at 1.2 V (uA)
    * - ss
-     - 8.23 / 8.22 / 8.41
-     - 69.9
+     - 8.26 / 8.22 / 8.38
+     - 131.5
    * - tt
-     - 9.50 / 9.63 / 9.88
-     - 82.2
+     - 9.51 / 9.61 / 9.83
+     - 154.2
    * - ff
-     - 11.46 / 11.69 / 12.01
-     - 100.0
+     - 11.43 / 11.63 / 11.91
+     - 187.0
 
 The supply term that review row S1 describes is gone from the tail: the tail
-current moves by 2 to 5 percent from 1.08 V to 1.32 V, where the first array's
-bench bias lost tail current at 1.08 V. The 8-unit GBW still rises by 7 to 15
+current moves by 1.5 to 4.2 percent from 1.08 V to 1.32 V, where the first array's
+bench bias lost tail current at 1.08 V. The 8-unit GBW still rises by 6 to 14
 percent from 1.08 V to 1.32 V (see :doc:`soa`). Part of that is the tail
-current's own 2 to 5 percent; the rest comes from parts of the unit that the
+current's own 1.5 to 4.2 percent; the rest comes from parts of the unit that the
 generator does not set, and was not separated here.
 
 Start-up

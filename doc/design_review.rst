@@ -86,7 +86,7 @@ Findings
        multiplier at the pair's inversion coefficient, with a copy of the
        tail and a pair half in its output stack (:doc:`bias`).
      - ``integrator1:spec:gbw`` at ss and 1.08 V, against the specification's
-       40 MHz limit, still misses: 29.9 MHz on the extracted generator and
+       40 MHz limit, still misses: 30.2 MHz on the extracted generator and
        array (``signoff sim -j 5 signoff/integrator1.toml loop leak op bias
        --out build/after``, 2026-12-20), 19.0 MHz on the first array's 1/R^2
        bench bias. ``scripts/spread.py`` prints the spread of the 8-unit GBW
@@ -166,8 +166,11 @@ Findings
        current.
      - minor
      - VDDA and VDDB are joined in use and kept apart only for the leak
-       bench. The VBP reservoir returns to VDDA.
-     - LVS of ``integrator1`` holds the reservoir on VDDA. Not built yet.
+       bench. The generator has no reservoir on VBP, because one slows the
+       wake (R40). The independent review measured 9 to 10 percent of tail
+       current per 10 mV between VDDA and VDDB (R42).
+     - LVS of ``integrator1`` holds VDDA and VDDB on one net at the block's
+       pins. Not built yet.
    * - R11
      - A delta of 0.2 is narrower than the kit's R x C spread. At ff the GSM
        mode would need code 129, where 127 is the largest.
@@ -372,10 +375,13 @@ Findings
        peak current into VBP is 0.75 to 1.47 mA for 31 units. Independent
        review, ngspice runs.
      - minor
-     - The VBP buffer and reservoir are sized for 2.7 pC and a 1.5 mA sink,
-       and the kick is measured from PGATE at VDDA with the pull-up in place.
-     - ``integrator1:spec:wake`` at 31 units at ss and ff, recording how far
-       VBP moves. Not built yet.
+     - The generator's output stack sinks 16 times its core current (about
+       129 uA at tt) with no reservoir, and the kick bench measures the kick
+       from every unit off, with PGATE at VDDA and the pull-up in place
+       (:doc:`bias`).
+     - ``benches/kick.sp`` on the extracted generator and array (run
+       ``build/kick``), and ``integrator1:spec:wake`` at 31 units at ss and
+       ff, which is not built yet.
    * - R28
      - With a unit of gm1/Cc near 55 MHz (the plan's target), the UMTS loop
        fails: its CT loop, with the first integrator modelled from the unit's
@@ -544,11 +550,11 @@ Findings
      - The generator's output stack holds a copy of the tail and a pair half
        at the unit's own headroom (:doc:`bias`), and the generator is judged
        by the unit's 8-unit GBW over the nine corner and supply points. The
-       tail current now moves by 2 to 5 percent from 1.08 V to 1.32 V, and
-       the spread of the 8-unit GBW fell from 3.62 to 1.77.
+       tail current now moves by 1.5 to 4.2 percent from 1.08 V to 1.32 V,
+       and the spread of the 8-unit GBW fell from 3.62 to 1.73.
      - ``scripts/spread.py`` after every sign-off of integrator1, which fails
        above 2.0 (``tests/test_spread.py``), and the runs
-       ``build/after`` (1.77) and the first array's ``signoff sim`` at
+       ``build/after`` (1.73) and the first array's ``signoff sim`` at
        56eb2cd (3.62), both 2026-12-20.
    * - S2
      - The load budget was below what the devices alone put on VOUT and VG:
@@ -566,3 +572,75 @@ Findings
      - 1,000 fingers or fewer in the array's second layout, each fault entry
        timed, and the phase-margin entry back in CI once it fits.
      - The timed CI run and the faults check. Not built yet.
+   * - R38
+     - With the first plan of the generator (output stack at 8 times its core
+       current of about 4 uA), waking 31 units at ss moved VBP up by 222 to
+       274 mV and it came back within 1 mV after 308 to 402 ns. In a wake
+       bench of the integrator at the GSM code, that added 21 to 55 ns to the
+       wake at ss with 31 units and took three cases (steps of +0.1 V at
+       1.32 V and -0.2 V at 1.2 and 1.32 V) over the 500 ns limit that pass
+       with VBP held by an ideal source. Independent review, own wake bench.
+     - serious
+     - The core and the output stack are doubled (12 and 48 fingers, MD 64
+       and MC 120 fingers, 16 times a core current of about 8 uA). The
+       review's doubled stack gave the wake of an ideal VBP within 15 ns,
+       for 53 to 81 uA more on VDDB.
+     - ``benches/kick.sp`` (run ``build/kick``, :doc:`bias`) and
+       ``integrator1:spec:wake``, which is not built yet.
+   * - R39
+     - The own stretch row ``phase_margin_swing`` misses with 48.2 degrees at
+       ss, 1.08 V, 31 units and VOUT at 0.53 V on the generator, where the
+       1/R^2 bench bias gave 60.3 degrees. The loop gain's shelf between 30
+       and 100 MHz sits at +1.7 dB, so the crossing moves out to 165 MHz.
+       Independent review, and the run ``build/after``.
+     - minor
+     - None in the generator: the pair's gm at ss follows the constant-gm
+       law. Review row R35's rule is the array's second layout's to hold.
+     - ``phase_margin_swing`` in every sign-off, listed in
+       ``signoff/pending``.
+   * - R40
+     - A reservoir capacitor on VBP makes the wake worse: 506 to 623 ns with
+       30 pF and 503.5 to 631 ns with 100 pF, against 495.5 to 559 ns
+       without, because VBP then needs 455 to 1110 ns to come back within
+       1 mV. Independent review, own wake bench.
+     - minor
+     - No reservoir. Rows R10 and R27 no longer plan one.
+     - ``benches/kick.sp`` and the wake row once built.
+   * - R41
+     - MD, the tail copy, works 32 mV into triode at ss and 1.08 V, because it
+       copies a tail that sits at only 143 mV of VSD, and sits 16 mV
+       shallower than the tail. The unit's tail then carries 1.18 to 1.20
+       times MD's current per tail at all nine points. Independent review.
+     - minor
+     - None: the ratio does not move with the corner or the supply, so it
+       adds nothing to the spread.
+     - The tail current of the bias bench at nine points (:doc:`bias`).
+   * - R42
+     - VBP follows VDDB while the tails sit on VDDA, so 10 mV between them
+       moves every tail current by -9.1 or +9.7 percent. MC's body tied to
+       its source instead of VDDB would move the tail current by -7 percent
+       at ss and 1.08 V. Independent review, one unit with a tail ammeter.
+     - minor
+     - VDDA and VDDB are joined at the block's pins (R10). MC's well is on
+       VDDB in the layout.
+     - LVS of ``bias_gen``, which compares MC's body terminal, and of
+       ``integrator1`` once built.
+   * - R43
+     - The generator's own mismatch moves every tail together by about
+       2.4 percent (one sigma) at ss and 1.08 V, by Pelgrom's law with the
+       kit's coefficients and the gate areas summed over fingers. Independent
+       review, hand calculation; no Monte Carlo was run.
+     - minor
+     - None: a common shift of the tail current moves the GBW by about as
+       much at every point and does not widen the spread.
+     - Not covered by a run. A mismatch row on the generator needs Magic's
+       netlist, one sample per finger.
+   * - R44
+     - The array misses the 500 ns wake at ss and 1.08 V with 31 units even
+       with VBP held by an ideal source: 538 ns for a +0.1 V step and
+       513.5 ns for -0.2 V. Independent review, own wake bench at the GSM
+       code.
+     - serious
+     - None yet; the array's second layout, with less load on VOUT and VG, is
+       the first lever.
+     - ``integrator1:spec:wake``. Not built yet.

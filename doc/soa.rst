@@ -7,8 +7,8 @@ Data Converters" describes. Each unit is a two-stage Miller amplifier that
 turns off by pulling every gate, and bit k of the 5-bit array turns on 2^k
 units. Both cells pass DRC, LVS and extraction. On the extracted array the DC
 gain, the phase margin and the off current meet the specification, and the
-bias generator holds the spread of the GBW over corners and supplies to 1.77.
-The GBW with 8 units misses the specification at ss (29.9 MHz at 1.08 V
+bias generator holds the spread of the GBW over corners and supplies to 1.73.
+The GBW with 8 units misses the specification at ss (30.2 MHz at 1.2 V
 against 40 MHz), and the phase margin with VOUT in mid-swing misses the
 project's own stretch row at ss. The sections
 below give the sizing, the measured figures and the fourteen attempts behind
@@ -249,22 +249,22 @@ GBW).
      - 1.32 V
    * - dc_gain (50 dB or more)
      - tt / ss / ff
-     - 55.43 / 56.54 / 52.95 dB
-     - 56.69 / 57.72 / 54.60 dB
-     - 57.45 / 58.30 / 55.71 dB
+     - 55.43 / 56.53 / 52.96 dB
+     - 56.70 / 57.72 / 54.62 dB
+     - 57.46 / 58.30 / 55.73 dB
    * - gbw (40 MHz or more)
      - tt / ss / ff
-     - **37.7** / **29.9** / 46.1 MHz
-     - **38.8** / **30.1** / 49.0 MHz
-     - 41.7 / **32.1** / 52.9 MHz
+     - **37.8** / **30.2** / 46.0 MHz
+     - **38.7** / **30.2** / 48.6 MHz
+     - 41.3 / **31.9** / 52.2 MHz
    * - phase_margin, least (55 degrees or more)
      - tt / ss / ff
-     - 62.5 / 68.0 / 58.8 degrees
-     - 60.9 / 64.9 / 57.6 degrees
-     - 60.6 / 64.4 / 57.2 degrees
+     - 62.5 / 68.0 / 58.7 degrees
+     - 60.9 / 64.9 / 57.5 degrees
+     - 60.5 / 64.3 / 57.0 degrees
    * - phase_margin_swing, own stretch, least (55 degrees or more)
      - tt / ss / ff
-     - 63.7 / **49.0** / 59.3 degrees
+     - 63.7 / **48.2** / 59.2 degrees
      -
      -
    * - array_off_current (1 uA or less)
@@ -274,11 +274,11 @@ GBW).
      - 0.053 / 0.010 / 0.491 uA
    * - unit_current, stretch (40 uA or less)
      - tt / ss / ff
-     - 87.3 / 84.3 / 100.4 uA
-     - 84.0 / 74.3 / 99.6 uA
-     - 84.7 / 73.7 / 101.3 uA
+     - 87.4 / 84.7 / 100.1 uA
+     - 83.8 / 74.3 / 99.1 uA
+     - 84.3 / 73.4 / 100.5 uA
 
-The least phase margin is 57.2 degrees with one unit at ff and 1.32 V. The
+The least phase margin is 57.0 degrees with one unit at ff and 1.32 V. The
 GBW misses at ss at every supply and at tt below 1.32 V. The off current meets
 the plan's 0.5 uA budget at ff and 1.32 V, and the generator adds nothing to
 it, because it sits on VDDB. The DC gain falls to 34 to 47 dB with VOUT at
@@ -286,7 +286,7 @@ it, because it sits on VDDB. The DC gain falls to 34 to 47 dB with VOUT at
 judges.
 
 The own stretch row ``phase_margin_swing`` now misses at ss, 1.08 V, 31 units
-and VOUT at 0.53 V (49.0 degrees). The generator gives the pair more current
+and VOUT at 0.53 V (48.2 degrees). The generator gives the pair more current
 at ss than the first array's 1/R^2 bench bias did, so gm1 rises while the
 Miller gate's resistance, highest in mid-swing at 1.08 V, stays: review row
 R35's rule gm1 (Rz + R_gate - 1/gm2) < 1 holds with less room. The array's
@@ -309,48 +309,48 @@ the largest over the least 8-unit GBW of the nine points, which
      - phase_margin, least (degrees), before / after
      - array_off_current (uA), before / after
    * - ss, 1.08 V
-     - 19.03 / 29.92
+     - 19.03 / 30.23
      - 65.0 / 68.0
      - 0.0081 / 0.0081
    * - ss, 1.2 V
-     - 22.54 / 30.09
+     - 22.54 / 30.18
      - 63.5 / 64.9
      - 0.0089 / 0.0089
    * - ss, 1.32 V
-     - 24.59 / 32.07
-     - 63.3 / 64.4
+     - 24.59 / 31.91
+     - 63.3 / 64.3
      - 0.0097 / 0.0097
    * - tt, 1.08 V
-     - 31.81 / 37.65
+     - 31.81 / 37.76
      - 61.9 / 62.5
      - 0.0475 / 0.0475
    * - tt, 1.2 V
-     - 36.57 / 38.80
+     - 36.57 / 38.68
      - 60.9 / 60.9
      - 0.0503 / 0.0503
    * - tt, 1.32 V
-     - 39.68 / 41.66
-     - 60.7 / 60.6
+     - 39.68 / 41.30
+     - 60.7 / 60.5
      - 0.0531 / 0.0531
    * - ff, 1.08 V
-     - 53.96 / 46.14
-     - 59.9 / 58.8
+     - 53.96 / 46.01
+     - 59.9 / 58.7
      - 0.4467 / 0.4467
    * - ff, 1.2 V
-     - 61.90 / 48.95
-     - 58.8 / 57.6
+     - 61.90 / 48.58
+     - 58.8 / 57.5
      - 0.4692 / 0.4691
    * - ff, 1.32 V
-     - 68.83 / 52.90
-     - 58.4 / 57.2
+     - 68.83 / 52.23
+     - 58.4 / 57.0
      - 0.4916 / 0.4915
    * - spread of the 8-unit GBW
-     - 3.62 / 1.77
+     - 3.62 / 1.73
      -
      -
 
 The unit's tail and source need no other finger count for the generator: a
-unit's supply current at tt and 1.2 V is 84.0 uA on the generator against
+unit's supply current at tt and 1.2 V is 83.8 uA on the generator against
 81.4 uA on the first pass's bench bias.
 
 Attempts on the loop rows
@@ -567,13 +567,14 @@ figure above.
 Open items
 ----------
 
-- The GBW row misses at ss and at tt (29.9 MHz at ss and 1.08 V, 38.8 MHz at
+- The GBW row misses at ss and at tt (30.2 MHz at ss and 1.08 V, 38.7 MHz at
   tt and 1.2 V, on the generator). The load of the off units sets the one-unit margin, which
   sets Cc. The next step is a unit with less wiring and fewer devices on VOUT
   and VG (review row R33). A faster unit also serves review row R28.
-- The stretch row unit_current misses (73.7 to 101.3 uA against 40 uA).
+- The stretch row unit_current misses (73.4 to 100.5 uA against 40 uA).
 - The own stretch row phase_margin_swing misses at ss, 1.08 V, 31 units and
-  VOUT at 0.53 V (49.0 degrees) since the generator (review row R35).
+  VOUT at 0.53 V (48.2 degrees) since the generator (review rows R35 and
+  R39).
 - The wake bench must cover turning units off and on away from VCM (review
   rows R36 and R37).
 - The shorted-Miller entry on phase_margin runs only with ``--release``: a
