@@ -197,4 +197,57 @@ VBP is about 1.5 percent of the tail current. No row runs it, because a run
 takes about 50 s on the merged array. It is a term of the wake budget, which
 the wake row will judge once the block and its wake bench exist.
 
-.. include:: bias/kick.rst
+The run ``signoff sim -j 7 signoff/integrator1.toml kick --at vdd=1.08,1.2,1.32
+--at units=1,8,31 --out build/kick`` (2026-12-20) gave these figures, as the
+kick in mV and then the times to 1 mV and to 5 mV in ns:
+
+.. list-table:: VBP kick and recovery, extracted generator and array
+   :header-rows: 1
+
+   * - Corner, supply
+     - 1 unit
+     - 8 units
+     - 31 units
+   * - ss, 1.08 V
+     - 10.2, 72, 23
+     - 52.3, 132, 123
+     - 93.4, 209, 196
+   * - ss, 1.2 V
+     - 10.7, 68, 15
+     - 64.2, 124, 109
+     - 129.1, 178, 166
+   * - ss, 1.32 V
+     - 13.0, 50, 14
+     - 85.6, 107, 87
+     - 180.1, 150, 138
+   * - tt, 1.08 V
+     - 9.9, 65, 15
+     - 56.1, 121, 109
+     - 101.9, 207, 158
+   * - tt, 1.2 V
+     - 11.8, 42, 13
+     - 71.9, 97, 77
+     - 133.3, 133, 120
+   * - tt, 1.32 V
+     - 14.1, 35, 12
+     - 88.7, 78, 62
+     - 156.4, 106, 100
+   * - ff, 1.08 V
+     - 10.3, 41, 13
+     - 58.0, 83, 73
+     - 100.9, 164, 107
+   * - ff, 1.2 V
+     - 12.2, 34, 12
+     - 70.0, 66, 58
+     - 118.3, 111, 86
+   * - ff, 1.32 V
+     - 13.2, 29, 11
+     - 75.7, 56, 50
+     - 130.1, 81, 75
+
+The slowest recovery is 209 ns to 1 mV with 31 units at ss and 1.08 V, where
+the first plan of the generator, with half the core and output current, took
+308 ns (review row R38). The output stack pulls VBP down with at most its own
+current after a kick that raises VBP, so a larger kick costs time roughly in
+proportion. The wake row, when it is built, must hold this term together with
+the pass switches' time constant and the unit's own settling.

@@ -534,35 +534,35 @@ comes from the MIM's drawn sides and the kit's cap_mim_m3_1 parameters at the
 typical corner (2.00 fF/um^2, 0.15 um added to each side). The GBW must agree
 within 30 % and the DC gain within 3 dB, so a factor of 2 fails either test.
 
-.. list-table:: Unit U3_0 at tt and 1.2 V, 8 units on, schematic
+.. list-table:: Unit U3_0 at tt and 1.2 V, 8 units on, schematic, on the bias generator's schematic
    :header-rows: 1
 
    * - Quantity
      - Value
    * - gm1, input side of the pair (16 fingers)
-     - 71.10 uS
+     - 72.69 uS
    * - Cc, 2.00 fF/um^2 x (18.5 um + 0.15 um) x (10 um + 0.15 um)
      - 378.6 fF
    * - gm1/(2 pi Cc)
-     - 29.89 MHz
+     - 30.56 MHz
    * - loop.gbw_mhz, schematic / extracted
-     - 40.88 MHz / 36.57 MHz
+     - 43.09 MHz / 38.68 MHz
    * - gds of the pair's output side, of the load's output branch
-     - 3.95 uS, 0.89 uS
+     - 4.05 uS, 0.90 uS
    * - gm2, gds of the second stage, gds of its source
-     - 1123 uS, 14.37 uS, 9.63 uS
+     - 1147 uS, 14.74 uS, 9.82 uS
    * - gm1/(gds1 + gds_load) x gm2/(gds2 + gds_source)
-     - 14.7 x 46.8, 56.75 dB
+     - 14.7 x 46.7, 56.71 dB
    * - loop.gain_db, schematic / extracted
-     - 56.74 dB / 56.74 dB
+     - 56.70 dB / 56.70 dB
 
 The DC gain agrees within 0.01 dB. The GBW does not: the nulling zero, about
-gm1 x (Rz + R_gate - 1/gm2) below 0 dB, lifts the crossing with 8 units 37
-percent above gm1/(2 pi Cc) on the schematic and 22 percent on the
+gm1 x (Rz + R_gate - 1/gm2) below 0 dB, lifts the crossing with 8 units 41
+percent above gm1/(2 pi Cc) on the schematic and 27 percent on the
 extraction. Both GBW tests are kept as listed misses (review row R34). The
 schematic figures are printed by ``python3 -m pytest -s
-tests/test_soa_hand.py``, and the extracted ones come from the run of the
-figure above.
+tests/test_soa_hand.py``, and the extracted ones come from the run
+``build/after`` of the measured figures.
 
 Open items
 ----------

@@ -42,7 +42,7 @@ def loop_point(tmp_path_factory):
 
 
 # Compare with the loop bench. Listed miss (review row R34): the nulling zero lifts the crossing above gm1/Cc.
-@pytest.mark.xfail(reason="listed miss, review row R34: 40.9 MHz on the schematic against 29.9 MHz for "
+@pytest.mark.xfail(reason="listed miss, review row R34: 43.1 MHz on the schematic against 30.6 MHz for "
                           "gm1/(2 pi Cc), 37 percent apart", strict=False)
 def test_gbw_is_gm1_over_cc(loop_point):
     point, loop = loop_point
