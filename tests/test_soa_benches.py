@@ -441,3 +441,16 @@ def test_gbw_agrees_with_gm1_over_cc(tmp_path):
     print(f"gm1/(2 pi Cc) {hand:.2f} MHz, loop {measured:.2f} MHz")
 
     assert abs(measured / hand - 1) <= HAND_TOLERANCE
+
+
+# Read the offload bench
+def test_offload_reads_each_node_with_the_other_held(tmp_path):
+    measured = one(tmp_path, "offload.sp", "tt", cell="soa_array_caps")
+    print(f"offload on fixed capacitors: {measured}")
+    assert measured["vout_pf"] == pytest.approx(2.3, rel=1e-6)
+    assert measured["vg_pf"] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_offload_without_the_array_fails(tmp_path):
+    with pytest.raises(BenchError):
+        run(prepare("offload.sp", cell=None), tmp_path)
