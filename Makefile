@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 RINGS = $(PYTHON) rules/guard_ring.py $(BUILD)/gds/mirror_*.gds $(BUILD)/gds/pair_*.gds $(BUILD)/gds/strip_*.gds
 
-.PHONY: all install build merged config views test rings signoff pending bench method sizing bode budget clean
+.PHONY: all install build merged config views test rings signoff pending bench method sizing bode budget loads clean
 
 all: install build config views
 
@@ -51,11 +51,11 @@ signoff: merged
 	$(PYTHON) scripts/spread.py build/signoff/integrator1/spec/values.csv || status=1; \
 	exit $$status
 
-test: build
+test: merged
 	$(PYTHON) -m pytest -q -n $(JOBS)
 	$(RINGS)
 	@$(MAKE) --no-print-directory pending
-	@$(MAKE) --no-print-directory -o build signoff
+	@$(MAKE) --no-print-directory -o build -o merged signoff
 
 bench:
 	$(PYTHON) -m tidal_prims.cli build --out $(BUILD)/bench --times
@@ -76,6 +76,11 @@ bode: merged
 # Off current of each path of one unit at ff and 1.32 V, against the leak bench, into doc/soa/budget.rst
 budget: merged
 	$(PYTHON) scripts/budget_table.py
+
+# Split of the off units' load on VOUT and VG into doc/soa/loads.rst, from Magic's netlist and the offload bench
+loads: merged
+	signoff sim signoff/integrator1.toml offload --corner tt --out $(BUILD)/signoff/loads || test -f $(BUILD)/signoff/loads/spec/values.csv
+	$(PYTHON) scripts/loads.py --values $(BUILD)/signoff/loads/spec/values.csv --table doc/soa/loads.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -353,6 +353,38 @@ The unit's tail and source need no other finger count for the generator: a
 unit's supply current at tt and 1.2 V is 83.8 uA on the generator against
 81.4 uA on the first pass's bench bias.
 
+Load of the off units
+~~~~~~~~~~~~~~~~~~~~~
+
+The offload bench (``benches/offload.sp``) holds VOUT and VG at 0.4 V with
+every unit off and the generator running, drives each node in turn with an
+AC source at 1 MHz while the other is held, and prints the capacitance of
+each to AC ground. The project's own stretch rows ``offload_vout`` (2.0 pF or
+less) and ``offload_vg`` (0.7 pF or less) hold the budget of the array's
+second layout. They miss with 5.09 pF and 1.95 pF at tt (5.21 and 1.97 pF at
+ss, 4.96 and 1.93 pF at ff; ``signoff sim signoff/integrator1.toml offload``,
+2026-12-20).
+
+``make loads`` splits each node by where its load comes from, with the
+wiring capacitors of Magic's netlist of the array. Wiring to a net that the
+bench holds (a rail, VCM, VBP, the enables or the other node) loads the node
+in full. Coupling to a net that floats in an off unit (its Miller node or a
+switch's inner node) is listed apart. The devices are the measured total less
+all wiring.
+
+.. include:: soa/loads.rst
+
+The plan's budget for the second layout is 1.4 pF of devices and 0.6 pF of
+wiring on VOUT, and 0.45 pF of devices and 0.25 pF of wiring on VG. The first
+array has 1.88 pF of devices and 3.21 pF of wiring on VOUT, of which 1.44 pF
+couples to the off units' own floating nets, and 0.80 pF of devices and
+1.15 pF of wiring on VG. The devices on VOUT agree with a hand calculation
+from the drawn junction areas and perimeters of Magic's netlist and the kit's
+CJ, CJSW, CJSWG and CGDO at their reverse bias (1.950 pF against 1.882 pF,
+``tests/test_loads.py``, which allows 15 percent). No hand calculation of VG
+is given, because an off pair's gate sees a channel that is neither on nor
+cleanly off.
+
 Attempts on the loop rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
