@@ -491,16 +491,15 @@ Loop gain
 
    Loop gain T of the extracted array in unity feedback into 1 pF at 1, 8 and
    31 units, at tt and 1.2 V (solid) and at ff and 1.32 V (dashed), where the
-   phase margin is least, with each crossing marked. Made by ``make bode
-   VALUES=build/signoff/final3/spec/values.csv`` after ``signoff sim -j 4
-   signoff/integrator1.toml loop leak op --out build/signoff/final3``, on
-   2026-12-20.
+   phase margin is least, with each crossing marked, on the extracted bias
+   generator. Made by ``make bode VALUES=build/after/spec/values.csv`` after
+   the run ``build/after`` of the measured figures, on 2026-12-20.
 
 ``make bode`` runs the loop bench at tt and 1.2 V for 1, 8 and 31 units with
 VOUT at VCM and draws the magnitude and phase of T. If you set ``VALUES`` to
 the ``spec/values.csv`` of a loop sweep or a sign-off run, it also draws the
 three unit counts at the corner and supply of that run's least phase margin,
-here ff and 1.32 V with one unit, at 58.4 degrees.
+here ff and 1.32 V with one unit, at 57.0 degrees.
 
 .. list-table:: Crossings of the plot
    :header-rows: 1
@@ -509,14 +508,14 @@ here ff and 1.32 V with one unit, at 58.4 degrees.
      - tt, 1.2 V
      - ff, 1.32 V
    * - 1
-     - 19.2 MHz, 60.9 degrees
-     - 27.7 MHz, 58.4 degrees
+     - 19.7 MHz, 60.9 degrees
+     - 24.7 MHz, 57.0 degrees
    * - 8
-     - 36.6 MHz, 104.9 degrees
-     - 68.8 MHz, 98.2 degrees
+     - 38.7 MHz, 105.2 degrees
+     - 52.2 MHz, 100.0 degrees
    * - 31
-     - 37.2 MHz, 117.4 degrees
-     - 74.7 MHz, 117.3 degrees
+     - 39.4 MHz, 118.2 degrees
+     - 54.5 MHz, 115.5 degrees
 
 With one unit the second pole lies below the crossing, so the margin is least
 there and the nulling zero holds it. More units move the second pole out with
@@ -546,7 +545,7 @@ the pull-up.
 
 .. include:: soa/budget.rst
 
-The budget of 31 units, the dummy and the enable gates is 491.6 nA. It lies
+The budget of 31 units, the dummy and the enable gates is 491.5 nA. It lies
 within 0.1 nA of the schematic array in the same run and within 0.005 nA of
 ``leak.array_ua`` on the extracted array, and meets the plan's 0.5 uA with 2
 percent to spare. The second-stage source (56 fingers of 1.5 um, 84 um) takes
