@@ -112,6 +112,13 @@ check also runs the clean loop rows again on one core, 16.5 minutes in all in
 CI. The phase_margin entry would take 279 runs, about 2 CPU hours, so it is
 marked ``release = true`` and listed in ``signoff/pending``.
 
+The bias generator without its start-up branch is planted by a test, not by
+a ``[[fault]]`` entry. ``tests/test_bias.py`` applies
+``tests/faults/no_startup.patch`` to a copy of the package, writes the copy's
+schematic and runs the bias bench from the held state at ss and 1.08 V, where
+``start_ok`` must be 0. The same test measures what the start-up branch draws
+once the loop runs.
+
 The other faults of the plan (the power-down switch at a quarter width and the
 MSB capacitor at half its units in the integrator) need parts or benches that
 are not in sign-off yet. They are listed in ``signoff/pending``.

@@ -24,7 +24,7 @@ make test   # runs pytest, the guard-ring check and signoff on both configuratio
 
 The process kit is sky130A under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and is not a sign-off.
 
-`make test` runs `make merged` before signoff, which extracts the SOA array with `signoff extract` and merges its parallel fingers (`tidal-prims merge`), because the kit's models make ngspice slow to read one instance a finger. Other targets are `make bench`, which prints the build time of each cell and of the whole library, `make rings`, which runs the own guard-ring check on every mirror and pair, `make config`, which rewrites the cell list that `signoff/prims.toml` includes after you add a cell to `tidal_prims/library.py`, and `make bode` and `make budget`, which redraw the SOA array's Bode plot and its off-current table in `doc/soa/`.
+`make test` runs `make merged` before signoff, which extracts the SOA array with `signoff extract` and merges its parallel fingers (`tidal-prims merge`), because the kit's models make ngspice slow to read one instance a finger. Other targets are `make bench`, which prints the build time of each cell and of the whole library, `make rings`, which runs the own guard-ring check on every mirror and pair, `make config`, which rewrites the cell list that `signoff/prims.toml` includes after you add a cell to `tidal_prims/library.py`, `make bode` and `make budget`, which redraw the SOA array's Bode plot and its off-current table in `doc/soa/`, and `make loads`, which writes the split of the off units' load on VOUT and VG there.
 
 ## Documentation
 
