@@ -1,13 +1,13 @@
 """Hand calculation of the bias generator's core current"""
 
 import math
-import os
 import re
 import subprocess
 import tempfile
 from pathlib import Path
 
 from tidal_prims.blocks.bias import BIAS_GEN
+from tidal_prims.tech import DesignError, spice_header
 
 # Thermal voltage at the benches' 27 C
 KELVIN = 273.15 + 27
@@ -20,7 +20,6 @@ STEP = 1e-3
 # Rounds of solving the law and reading the specific current again at the new current
 ROUNDS = 4
 
-CORNERS = {"tt": ("nom", "typical"), "ss": ("high", "high"), "ff": ("low", "low")}
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
@@ -28,27 +27,14 @@ class HandError(Exception):
     pass
 
 
-def header(corner):
-    """The kit's model files for one corner, in the order of signoff's own run header."""
-    root = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined"
-    if corner not in CORNERS or not root.is_dir():
-        raise HandError(f"no sky130A models for corner {corner!r} under PDK_ROOT")
-    spread, rescap = CORNERS[corner]
-    files = [f"continuous/parameters_fet_{corner}.spice", f"continuous/parameters_res_{spread}.spice",
-             f"continuous/parameters_cap_{spread}.spice", "continuous/models_global.spice",
-             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
-             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
-             f"corners/{corner}.spice", f"corners/{corner}/specialized_cells.spice",
-             f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
-    lines = [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    return "\n".join(lines + [f".include {root / name}" for name in files] + [".temp 27"])
-
-
 def simulate(corner, lines, names):
     """Run a small deck and return the figures it prints."""
     with tempfile.TemporaryDirectory(prefix="bias_hand_") as folder:
-        deck = "\n".join(["* bias hand calculation", header(corner), *lines, ".end", ""])
+        try:
+            header = spice_header(corner)
+        except DesignError as error:
+            raise HandError(str(error)) from None
+        deck = "\n".join(["* bias hand calculation", header, *lines, ".end", ""])
         (Path(folder) / "run.sp").write_text(deck)
         (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
         try:

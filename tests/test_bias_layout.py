@@ -1,32 +1,18 @@
 """Tests for the bias generator layout"""
 
 import dataclasses
-import importlib.util
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from tests.test_soa_layout import guard_ring
 from tidal_prims.blocks import bias_layout
 from tidal_prims.blocks.bias import BIAS_GEN, START_CHAIN
 from tidal_prims.blocks.soa import Fingers
 from tidal_prims.circuit import Instance, Mos
 from tidal_prims.tech import LABEL_DATATYPE, PIN_DATATYPE, DesignError
 
-ROOT = Path(__file__).resolve().parents[1]
 CONDUCTORS = ("li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-guard_ring = load("guard_ring", ROOT / "rules" / "guard_ring.py")
 
 
 @pytest.fixture(scope="module")

@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tidal_prims.tech import DesignError, spice_header
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 STANDINS = ROOT / "tests" / "cases" / "standins"
@@ -20,7 +22,6 @@ spec = importlib.util.spec_from_file_location("loop_gain", POST)
 loop_gain = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop_gain)
 
-CORNERS = {"tt": ("nom", "typical"), "ss": ("high", "high"), "ff": ("low", "low")}
 
 # The bench's load on VOUT
 LOAD = 1e-12
@@ -38,28 +39,12 @@ class BenchError(Exception):
     pass
 
 
-def models():
-    root = os.environ.get("PDK_ROOT", "")
-    combined = Path(root) / "sky130A" / "libs.tech" / "combined"
-    if not combined.is_dir():
-        raise BenchError(f"PDK_ROOT = {root!r}: no sky130A models")
-    return combined
-
-
 def header(corner):
     """The kit's model files in the order of signoff's own run header."""
-    process = corner
-    spread, rescap = CORNERS[corner]
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{spread}.spice",
-             f"continuous/parameters_cap_{spread}.spice", "continuous/models_global.spice",
-             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
-             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
-             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-             f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
-    lines = [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [f".include {models() / name}" for name in files]
-    return "\n".join(lines + [".temp 27", ".options klu"])
+    try:
+        return spice_header(corner) + "\n.options klu"
+    except DesignError as error:
+        raise BenchError(str(error)) from None
 
 
 # Prepare and run decks

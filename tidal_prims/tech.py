@@ -1,6 +1,8 @@
 """SKY130 layers, rules and devices"""
 
 import dataclasses
+import os
+from pathlib import Path
 
 KIT = "sky130"
 # The sign-off configuration calls the kit sky130, and PDK_ROOT holds it as sky130A
@@ -250,3 +252,28 @@ def resistor_of_width(w_um, owner, field="w"):
     widths = ", ".join(f"{kind.w / 1000:g}" for kind in RESISTORS.values())
     raise refusal(owner, field, w_um, f"must be one of {widths} um, the widths of the kit's fixed-width "
                                       f"res_high_po models (rpm.1b to rpm.1f)")
+
+
+# Simulation header
+
+# Corners of the benches: the MOS corner with its resistor and capacitor spread
+SPREADS = {"tt": ("nom", "typical"), "ss": ("high", "high"), "ff": ("low", "low")}
+
+
+def spice_header(corner):
+    """The kit's model files for a corner, in the order of signoff's own run header."""
+    root = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined"
+    if corner not in SPREADS:
+        raise DesignError(f"corner {corner!r}: must be one of {', '.join(SPREADS)}")
+    if not root.is_dir():
+        raise DesignError(f"PDK_ROOT = {os.environ.get('PDK_ROOT', '')!r}: no sky130A models")
+    spread, rescap = SPREADS[corner]
+    files = [f"continuous/parameters_fet_{corner}.spice", f"continuous/parameters_res_{spread}.spice",
+             f"continuous/parameters_cap_{spread}.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+             f"corners/{corner}.spice", f"corners/{corner}/specialized_cells.spice",
+             f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    lines = [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    return "\n".join(lines + [f".include {root / name}" for name in files] + [".temp 27"])
