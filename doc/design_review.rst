@@ -159,7 +159,10 @@ Findings
        ``signoff/integrator1.toml``. A whole ``.ci/run`` on a fresh clone on
        two cores took 16 min 51 s with the loop bench and the lvs fault entry,
        and 33 min 52 s with the dc_gain fault entry as well (2026-12-20),
-       against 24 min 42 s before the loop bench under heavier load.
+       against 24 min 42 s before the loop bench under heavier load. With the
+       bias generator in every bench, a loop run takes about 4.8 s (median of
+       the 306 runs in CI on 2026-12-21, with other simulations running), and
+       pytest runs on two workers (9 min 44 s in that run).
    * - R10
      - VBP is referenced to VDDB while the unit sources sit on VDDA. A 7 mV
        drop on VDDA with 31 units on costs about 8 percent of the unit

@@ -159,11 +159,14 @@ strip, the MIM array and the resistor array were merged) ended with
 of 54 items, rebuilt 18 of 18, spec 2 of 2 (``cap_array_ratio`` and the
 corners), and both planted faults were caught.
 
-The run of ``signoff run signoff/integrator1.toml`` in CI on 2026-12-20
-passed drc, lvs, pex and lef of ``soa_unit`` and ``soa_array``, met
-``dc_gain``, ``phase_margin`` and ``array_off_current`` at every corner and
-supply, and caught the shorted-Miller fault. The ``gbw`` row and every row of
-the block's other parts stay open (``doc/soa.rst``).
+The run of ``signoff run signoff/integrator1.toml`` in CI on 2026-12-21, on
+two cores, passed drc, lvs, pex and lef of ``soa_unit``, ``soa_array`` and
+``bias_gen``, and met ``dc_gain``, ``phase_margin``, ``array_off_current`` and
+the own row ``bias_start_held`` at every corner and supply, with the
+specification's stretch row ``bias_start`` met as well. Its spec check took
+1217 s, with other simulations running on the machine. The ``gbw`` row and
+every row of the block's other parts stay open (``doc/soa.rst``), and
+``scripts/spread.py`` printed a spread of 1.73 after it.
 
 The cell areas from the run of the primitives are these.
 
