@@ -52,8 +52,9 @@ Circuit
      - W/L of 72 at the core current: the pair half's current per square
    * - MP2
      - 48 x 12/2 (k = 4)
-     - L of 2 um: at 0.65 um, MP2's drain-induced shift moved the tail current
-       by 21 percent from 1.08 V to 1.32 V at ss
+     - L of 2 um: with L of 0.65 um, MP2's drain-induced threshold shift
+       moved the tail current by 21 percent from 1.08 V to 1.32 V at ss (a
+       scratch run of the schematic, not kept)
    * - Resistor
      - res_high_po_0p69, 15.7 um
      - sets the tail current at tt near the first array's
@@ -76,7 +77,8 @@ Circuit
    * - MS3
      - 10 x 0.42/2
      - injects enough to start from the held state within about 4 us at ss
-       and 1.08 V on the schematic
+       and 1.08 V (a scratch run of the schematic, not kept), where the first
+       sizes (MS2 and MS3 one finger of 0.42/1 each) took 8 us
 
 .. list-table:: Ports of ``.subckt bias_gen VBP VCM VDDB VSS``
    :header-rows: 1
@@ -100,7 +102,7 @@ PMOS. Every device row has end dummies inside its own guard ring. The four
 pins are metal 4 buses across the cell, VBP 1 um wide, and PB and NB carry
 text labels, so a bench can set initial conditions on them in the extracted
 netlist. DRC, LVS, extraction and LEF are clean (``signoff run
-signoff/integrator1.toml``), and Magic's netlist holds 216 devices, the same
+signoff/integrator1.toml``), and Magic's netlist holds 347 devices, the same
 count as the schematic.
 
 Regime and law
