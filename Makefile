@@ -20,10 +20,13 @@ install:
 build:
 	$(PYTHON) -m tidal_prims.cli build --out $(BUILD)
 
-# Magic's extraction of the SOA array with its parallel fingers merged, which signoff/integrator1.toml simulates
+# Magic's extraction of the SOA array and of the bias generator with their parallel fingers merged, which
+# signoff/integrator1.toml simulates
 merged: build
 	signoff extract -D merged= signoff/integrator1.toml soa_array
 	$(PYTHON) -m tidal_prims.cli merge build/extracted/soa_array.spice $(BUILD)/merged/soa_array.spice
+	signoff extract -D merged_bias= signoff/integrator1.toml bias_gen
+	$(PYTHON) -m tidal_prims.cli merge build/extracted/bias_gen.spice $(BUILD)/merged/bias_gen.spice
 
 # Write the cell list that signoff/prims.toml includes
 config:

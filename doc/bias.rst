@@ -103,7 +103,11 @@ pins are metal 4 buses across the cell, VBP 1 um wide, and PB and NB carry
 text labels, so a bench can set initial conditions on them in the extracted
 netlist. DRC, LVS, extraction and LEF are clean (``signoff run
 signoff/integrator1.toml``), and Magic's netlist holds 347 devices, the same
-count as the schematic.
+count as the schematic. As for the array, the benches simulate Magic's netlist
+with its parallel fingers merged (``make merged``, 18 devices): a loop run on
+one core took 5.8 s with it against 9.0 s with Magic's own netlist and 5.5 s
+with the first array's behavioural bias (2026-12-21, one run of the CI's deck
+at tt, 1.2 V and 8 units each).
 
 Regime and law
 --------------
