@@ -595,6 +595,208 @@ schematic figures are printed by ``python3 -m pytest -s
 tests/test_soa_hand.py``, and the extracted ones come from the run
 ``build/after`` of the measured figures.
 
+Hand model
+----------
+
+``scripts/unit_model.py`` is a small-signal model of n units in parallel in the
+loop bench (unity feedback through the probe, 1 pF on VOUT). It solves the
+node equations of MIRROR, STAGE1, VOUT and the two inner nodes of the Miller
+branch (VOUT, Miller gate, CMILLER, Cc, ZERO, Rz, STAGE1) over 1 kHz to
+10 GHz, and reads the gain, the crossing and the margin with the loop bench's
+own ``benches/loop_gain.py``, so a loop without a crossing prints 0 MHz and
+-180 degrees with a reason, as the bench does. VG and VOUT are one node in
+unity feedback. That node carries 1 pF, the off units' load scaled by the
+positions that are off (32 - n of 32, the dummy being always off), and the
+fitted output capacitance of each on unit.
+
+Every value but three comes from a measurement that you can repeat.
+
+.. list-table:: Inputs of the model (``scripts/unit_model.toml``)
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - gm1 at tt, 1.2 V
+     - 72.7 uS
+     - schematic operating point of U3_0, as ``tests/test_soa_hand.py``
+       reads it
+   * - gm1 at ss, 1.08 V and at ff, 1.32 V
+     - 61.5 and 87.0 uS
+     - the same; the 1/R rule gives 64.5 and 84.1 uS, so the supply term
+       is 0.953 at ss, 1.08 V and 1.035 at ff, 1.32 V
+   * - gm2 at tt, ss and ff
+     - 1147, 1149 and 1326 uS
+     - the same (at VOUT = 0.4 V)
+   * - Miller gate at VOUT = 0.4 V, tt, ss, ff
+     - 231, 930 and 118 Ohm
+     - the same, 1/(gds of both devices); at ss, 1.08 V it is 138, 5518 and
+       455 Ohm at 0.15, 0.53 and 0.93 V
+   * - Cc at tt
+     - 378.6 fF, times 1.134 at ss and 0.876 at ff
+     - the kit's cap_mim_m3_1 parameters; the factors are the MIM factors
+       of ``sizing/integrator1.toml``
+   * - Rz at tt
+     - 11.83 kOhm, times 1.126 at ss and 0.865 at ff
+     - a DC run of the kit's res_high_po_0p69 of 24 um; the factors are the
+       res_high_po factors of the sizing record (the kit's own give 1.120
+       and 0.867)
+   * - wiring of the Miller branch
+     - 16.4 fF across Cc, 29.5 fF on CMILLER, 4.7 fF on ZERO, 8.5 fF from
+       STAGE1 to VOUT and VG, 35.0 fF on MIRROR
+     - the capacitors of unit U0_0 in ``build/merged/soa_array.spice``
+   * - off units' load
+     - 7.04 pF (5.093 pF on VOUT and 1.947 pF on VG)
+     - the table of the off units' load above
+
+The model was fitted at tt, 1.2 V and 8 units to the extracted loop gain
+(``signoff sim -j 2 signoff/integrator1.toml loop --corner tt --at vdd=1.2
+--at units=8 --out build/model_fit``, then ``python3 scripts/unit_model.py
+fit``, 2026-12-21). The fit adjusts the parasitic terms only, on the
+magnitude and phase from 1 to 200 MHz (rms error 0.049 in natural log and
+radians). Above 200 MHz the loop gain is below -10 dB and shaped by nodes
+that the model leaves out.
+
+.. list-table:: Fitted terms
+   :header-rows: 1
+
+   * - Term
+     - Fitted
+     - For comparison
+   * - C1, STAGE1 to ground
+     - 164.5 fF
+     - about 114 fF from the schematic's gate and junction capacitances and
+       the extraction's 45.6 fF of wiring
+   * - output capacitance of each on unit, VOUT and VG
+     - 315.0 fF
+     - an off position loads 220 fF, and an on pair adds about 88 fF of
+       gate to VG
+   * - coupling across Cc beyond the counted wiring
+     - 14.4 fF
+     -
+
+``python3 scripts/unit_model.py predict build/model_fit build/model_ss
+build/model_ff build/model_tt`` sets the model against the extracted runs
+of ``signoff sim -j 2 signoff/integrator1.toml loop --corner ss --at
+vdd=1.08 --at units=1,8,31 --out build/model_ss`` and the same at ff, 1.32 V
+and at tt, 1.2 V (2026-12-21). The extracted figures are those of the
+measured figures above.
+
+.. list-table:: Model against the extraction (VOUT at VCM unless named)
+   :header-rows: 1
+
+   * - Point
+     - gbw_mhz, model / extracted
+     - pm_deg, model / extracted
+   * - ss, 1.08 V, 8 units
+     - 35.0 / 30.2
+     - 116.9 / 111.9
+   * - ff, 1.32 V, 1 unit
+     - 24.3 / 24.7
+     - 57.0 / 57.0
+   * - ff, 1.32 V, 1 unit, VOUT at 0.15, 0.53, 0.93 V
+     - 23.1, 24.3, 23.7 / 23.0, 24.7, 24.0
+     - 59.5, 56.9, 56.4 / 59.6, 56.8, 56.3
+   * - ss, 1.08 V, 1 unit
+     - 17.4 / 17.0
+     - 69.8 / 68.0
+   * - tt, 1.2 V, 1, 8 and 31 units
+     - 19.8, 43.4, 44.2 / 19.7, 38.7, 39.4
+     - 61.3, 107.9, 123.7 / 60.9, 105.1, 118.2
+   * - ff, 1.32 V, 8 and 31 units
+     - 58.7, 63.8 / 52.2, 54.5
+     - 101.5, 121.0 / 100.0, 115.5
+   * - ss, 1.08 V, 31 units, VOUT at 0.53 V
+     - 176.3 / 166.3
+     - 34.2 / 48.2
+
+With one unit the model holds the crossing within 0.7 MHz and the margin
+within 2.2 degrees at every corner and level. With 8 or more units it reads
+the GBW 10 to 17 percent high, because the crossing lies on the nulling
+zero's shelf, where the loop gain is flat and a small error in level moves
+the crossing far. At ss, 1.08 V and 31 units in mid-swing it is 14 degrees
+pessimistic. The scan therefore asks the modelled 8-unit GBW at ss and
+1.08 V for 40 MHz and, with the model's error of 1.16 taken out, for
+46.4 MHz. ``tests/test_unit_model.py`` fails if the record's error moves by
+more than 3 percent from that ratio, or the one-unit margin by more than
+2 degrees from 57.0.
+
+Region
+~~~~~~
+
+``python3 scripts/unit_model.py scan --shelf 1`` and ``--shelf 0.7``
+(2026-12-21) run Cc from 0.3 to 1.2 times 378.6 fF and Rz from 0.2 to 2.0
+times 11.83 kOhm in steps of 0.1 and 0.2 (values at tt). A design holds when
+the 8-unit GBW at ss and 1.08 V meets its limit, the margin with one unit at
+ff and 1.32 V is 55 degrees or more, and so is the least margin over 1, 2,
+3, 4, 6, 8, 12, 16, 24 and 31 units at ss, 1.08 V and ff, 1.32 V with VOUT
+at 0.15, 0.4, 0.53 and 0.93 V. The shelf gm1 (Rz + R_gate - 1/gm2) must
+stay below 1 at each of those points (review row R35). Above about 0.7 the
+8-unit crossing rides the shelf (review row R34), where the model scatters
+from 40 to 140 MHz between neighbouring Rz steps, so the table gives both
+limits. A gm2 scale widens the second stage and its source, with their
+junctions and gate in C1 and the output node. The gate between Cc and Rz is
+8 x 2 um a side at 0.45 V, 4.3 kOhm at ss, 1.08 V and 0.28 kOhm at ff,
+1.32 V, and takes its diffusion off VOUT.
+
+.. list-table:: Fastest design that holds every margin with the shelf below 0.7, modelled 8-unit GBW at ss, 1.08 V
+   :header-rows: 1
+
+   * - Off load, Miller gate
+     - gm2 x 1
+     - gm2 x 1.5
+     - gm2 x 2
+     - gm2 x 3
+   * - 7.04 pF (today), on VOUT
+     - none holds
+     - 19.4 MHz
+     - 21.3 MHz
+     - 26.1 MHz
+   * - 7.04 pF, between Cc and Rz
+     - none holds
+     - 23.1 MHz
+     - 25.7 MHz
+     - 32.4 MHz
+   * - 2.7 pF (budget), on VOUT
+     - 23.1 MHz
+     - 29.1 MHz
+     - 33.3 MHz
+     - 38.7 MHz
+   * - 2.7 pF, between Cc and Rz
+     - 27.5 MHz
+     - 35.9 MHz
+     - 42.3 MHz at Cc 227 fF, Rz 4.73 kOhm
+     - 51.2 MHz at Cc 189 fF, Rz 4.73 kOhm
+
+With the shelf allowed up to 1, the gate between Cc and Rz also admits
+designs at today's load (2 of 100 with gm2 x 1, 2 with x 2 and 3 with x 3),
+every one with a shelf of 0.73 to 0.87 and a modelled GBW of 81 to 132 MHz.
+They ride the shelf that review row R34 rejects. With the gate on VOUT
+nothing reaches 40 MHz at either load or shelf limit, because the gate's 5.5 kOhm in
+mid-swing at ss and 1.08 V lifts the shelf, and every Rz low enough to keep
+it down costs the one-unit margin.
+
+The only designs that hold without the shelf need the budget load, the Miller
+gate between Cc and Rz and about twice today's gm2. With gm2 x 2, Cc of
+227 fF and Rz of 4.73 kOhm the model gives 42.3 MHz, short of 46.4 MHz once
+its own error is taken out. With gm2 x 3, Cc of 189 fF and Rz of 4.73 kOhm it
+gives 51.2 MHz, 44 MHz with the error taken out, and margins of 58.2 degrees
+with one unit at ff and 1.32 V and 57.9 degrees at the least over 1 to 31
+units and the swing (``python3 scripts/unit_model.py check --switch middle
+--gm2 3 --cc 189.3 --rz 4.732 --off 2.7``). Three times gm2 is three times
+the second stage's current, about 220 uA a unit at tt, and about three times the
+second-stage source's off current.
+
+The model leaves out the tail node, the PGATE node and its pass switch (the
+second stage's source is taken as ideal), the distributed resistance of the
+wiring and of Rz, the non-quasi-static delay of the devices, the coupling of
+VOUT to the floating nets of off units beyond their measured capacitance,
+and any change of the off units' load with VOUT. The off load is scaled as
+a whole, not split into wiring that stays and devices that switch, and the
+new gate's nodes are estimated from today's gate at half its width. The
+scan's gm1 and gm2 are today's at each corner, so a redrawn unit must be
+measured again before its numbers count.
+
 Open items
 ----------
 
