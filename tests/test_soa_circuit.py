@@ -67,7 +67,7 @@ def test_unit_devices():
     assert by_name["MSTAGE2"].nets == ("VOUT", "STAGE1", "VSS", "VSS")
     assert by_name["MSTAGE2"].m == SOA_UNIT.stage2.fingers
     assert by_name["MSTAGE2DUMMY"].shorted and by_name["MSTAGE2DUMMY"].m == 2
-    assert by_name["CC"].nets == ("ZERO", "CMILLER")
+    assert by_name["CC"].nets == ("VOUT", "CMILLER")
     assert by_name["RZ"].nets == ("ZERO", "STAGE1", "VSS")
     assert by_name["STRIP"].connections == soa.STRIP_PORTS
 
@@ -124,8 +124,8 @@ def test_strip_keeps_the_library_switches_but_the_miller_ones():
 
     assert set(switches) == set(library) - {"MILLER"} | {"MILLER_N", "MILLER_P"}
     assert all(switches[name] == library[name] for name in set(library) - {"MILLER"})
-    assert (switches["MILLER_N"].terminals, switches["MILLER_N"].enable) == (("VOUT", "CMILLER"), "EN")
-    assert (switches["MILLER_P"].terminals, switches["MILLER_P"].enable) == (("VOUT", "CMILLER"), "ENB")
+    assert (switches["MILLER_N"].terminals, switches["MILLER_N"].enable) == (("CMILLER", "ZERO"), "EN")
+    assert (switches["MILLER_P"].terminals, switches["MILLER_P"].enable) == (("CMILLER", "ZERO"), "ENB")
 
 
 # Enable logic, switch by switch

@@ -178,9 +178,10 @@ def test_capacitor_keeps_foreign_metal_away(unit):
     capm = db.Region(unit.cell.begin_shapes_rec(unit.index("capm"))).merged()
     assert capm.count() == 1
     plate = capm.bbox()
-    zero = nets.at("met4", (plate.center().x, plate.center().y))
+    top = nets.at("met4", (plate.center().x, plate.center().y))
     cmiller = nets.at("met3", (plate.center().x, plate.bottom - RULES["capm.3"] // 2))
-    assert zero != cmiller
+    assert top == nets.at("met4", centre(pin_box(unit, "VOUT")))
+    assert top != cmiller
 
     # Every piece of metal 3 and metal 4 near the capacitor belongs to one of its plates
     near = db.Region(plate.enlarged(RULES["capm.11"], RULES["capm.11"]))
@@ -189,7 +190,7 @@ def test_capacitor_keeps_foreign_metal_away(unit):
         for piece in pieces.each():
             inside = piece.bbox().center()
             assert piece.inside(inside)
-            assert nets.at(metal, (inside.x, inside.y)) in (zero, cmiller), (metal, piece.bbox())
+            assert nets.at(metal, (inside.x, inside.y)) in (top, cmiller), (metal, piece.bbox())
 
 
 @pytest.mark.parametrize("variant", [
@@ -198,17 +199,17 @@ def test_capacitor_keeps_foreign_metal_away(unit):
     {"rz_l": 30.0},
 ], ids=["sources_in_two_rows", "wide_pair", "long_resistor"])
 def test_capacitor_plates_join_their_nets_in_other_floorplans(variant):
-    # The capacitor lies beyond the strip's CMILLER track, or the resistor's ZERO end beyond the capacitor
+    # The capacitor lies beyond the strip's CMILLER track, or the resistor beyond the capacitor
     unit = dataclasses.replace(SOA_UNIT, name="soa_variant", **variant)
     print(f"drawing a unit with {', '.join(variant)} changed")
     canvas = unit.layout()
     nets = Nets(canvas)
     plate = db.Region(canvas.cell.begin_shapes_rec(canvas.index("capm"))).bbox()
-    zero = nets.at("met4", (plate.center().x, plate.center().y))
+    top = nets.at("met4", (plate.center().x, plate.center().y))
     cmiller = nets.at("met3", (plate.center().x, plate.bottom - RULES["capm.3"] // 2))
 
-    assert cmiller != nets.at("met4", centre(pin_box(canvas, "VOUT")))
-    assert zero != cmiller
+    assert top == nets.at("met4", centre(pin_box(canvas, "VOUT")))
+    assert top != cmiller
     assert nets.reaches("met4", (plate.center().x, plate.center().y), "licon")
     assert nets.reaches("met3", (plate.center().x, plate.bottom - RULES["capm.3"] // 2), "licon")
 
@@ -307,11 +308,11 @@ def test_array_cells_below_carry_no_labels(array):
 
 def test_array_buses_join_at_both_sides(array):
     nets = Nets(array)
-    for net, _ in soa_layout.SPINES:
+    for net, _, _ in soa_layout.SPINES:
         shapes = array.pins[net]
         assert [metal for metal, _ in shapes] == ["met3", "met3"], net
         assert nets.at("met3", centre(shapes[0][1])) == nets.at("met3", centre(shapes[1][1])), net
-    assert len({nets.at("met3", centre(array.pins[net][0][1])) for net, _ in soa_layout.SPINES}) == 6
+    assert len({nets.at("met3", centre(array.pins[net][0][1])) for net, _, _ in soa_layout.SPINES}) == 6
 
 
 # Column router
@@ -432,7 +433,7 @@ def test_miller_fault_patch_shorts_the_capacitor(tmp_path):
     canvas.layout, canvas.cell = layout, layout.top_cell()
     nets = Nets(canvas)
     plate = db.Region(canvas.cell.begin_shapes_rec(canvas.index("capm"))).bbox()
-    zero = nets.at("met4", (plate.center().x, plate.center().y))
+    top = nets.at("met4", (plate.center().x, plate.center().y))
     cmiller = nets.at("met3", (plate.center().x, plate.bottom - RULES["capm.3"] // 2))
 
-    assert zero == cmiller
+    assert top == cmiller

@@ -8,7 +8,7 @@ from ..primitives.common import check_name
 from ..tech import KIT, DesignError, capacitor, check_kit, device, refusal, resistor, to_nm
 
 UNIT_PORTS = ("VCM", "VG", "VOUT", "VBP", "EN", "ENB", "VDDA", "VSS")
-STRIP_PORTS = ("PGATE", "VBP", "MIRROR", "STAGE1", "VOUT", "CMILLER", "EN", "ENB", "VDDA", "VSS")
+STRIP_PORTS = ("PGATE", "VBP", "MIRROR", "STAGE1", "CMILLER", "ZERO", "EN", "ENB", "VDDA", "VSS")
 ENABLE_PORTS = ("E", "EN", "ENB", "VDDA", "VSS")
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
@@ -125,7 +125,7 @@ class SoaUnit:
             Instance("SOURCES", self.sources.circuit(), ("PGATE", "TAIL", "VOUT", "VDDA")),
             Mos("MSTAGE2", N, "VOUT", "STAGE1", "VSS", "VSS", w, l, self.stage2.fingers),
             Mos("MSTAGE2DUMMY", N, "VSS", "VSS", "VSS", "VSS", w, l, 2),
-            Mim("CC", "cap_mim_m3_1", "ZERO", "CMILLER", to_nm(self.cc_w, self.name, "cc_w"),
+            Mim("CC", "cap_mim_m3_1", "VOUT", "CMILLER", to_nm(self.cc_w, self.name, "cc_w"),
                 to_nm(self.cc_l, self.name, "cc_l")),
             Resistor("RZ", self.rz_kind, "ZERO", "STAGE1", "VSS", to_nm(self.rz_l, self.name, "rz_l")),
             Instance("STRIP", self.strip.circuit(), STRIP_PORTS),
@@ -438,20 +438,20 @@ UNIT_STRIP = Strip("soa_strip", (
     Switch("PULL_UP", P, 0.42, 4, 1.0, ("PGATE", "VDDA"), "EN"),
     Switch("PULL_MIRROR", N, 0.42, 4, 0.35, ("MIRROR", "VSS"), "ENB"),
     Switch("PULL_STAGE1", N, 0.42, 4, 0.35, ("STAGE1", "VSS"), "ENB"),
-    Switch("MILLER_N", N, 2.0, 16, 0.35, ("VOUT", "CMILLER"), "EN"),
-    Switch("MILLER_P", P, 2.0, 16, 0.35, ("VOUT", "CMILLER"), "ENB"),
+    Switch("MILLER_N", N, 4.0, 4, 0.35, ("CMILLER", "ZERO"), "EN"),
+    Switch("MILLER_P", P, 4.0, 4, 0.35, ("CMILLER", "ZERO"), "ENB"),
 ))
 
 SOA_UNIT = SoaUnit(
     name="soa_unit",
     pair=Pair("soa_pair", 1.5, 0.65, 16),
     load=Mirror("soa_load", N, 0.5, 0.5, 4, (1, 1)),
-    sources=Mirror("soa_sources", P, 1.5, 1.0, 8, (1, 7), diode=False),
-    stage2=Fingers(1.0, 0.5, 28),
-    cc_w=18.5,
+    sources=Mirror("soa_sources", P, 6.0, 1.0, 2, (1, 10), diode=False),
+    stage2=Fingers(5.0, 0.5, 8),
+    cc_w=20.0,
     cc_l=10.0,
     rz_kind="res_high_po_0p69",
-    rz_l=24.0,
+    rz_l=12.0,
     strip=UNIT_STRIP,
 )
 

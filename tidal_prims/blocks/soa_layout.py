@@ -25,9 +25,9 @@ RISER_SPACE = RULES["m3.2"]
 RISER_LEAST = 600
 
 # Metal 4 buses across the whole unit, from the bottom up, with their widths and the space above each.
-# VG keeps a wide space and VCM and VSS between it and VOUT, because every unit adds its bus to the summing node.
-BUSES = (("VG", 500, 1000), ("VCM", 500, 400), ("VSS", 1400, 1500), ("VOUT", 500, 1500), ("VDDA", 1400, 400),
-         ("VBP", 500, 0))
+# VG and VOUT are narrow and keep wide spaces, because every unit adds its buses to the loop's own node.
+BUSES = (("VSS", 1400, 3000), ("VG", 400, 3000), ("VCM", 500, 400), ("VBP", 500, 400), ("VDDA", 1400, 3000),
+         ("VOUT", 400, 0))
 BUS_START = 500
 
 # Columns of the high-impedance and input nets keep this far from their neighbours
@@ -272,13 +272,18 @@ def draw_unit(unit, tied=None):
     to_bus("VCM", track("pair", "GB"))
     to_bus("VDDA", track("pair", "VDD"))
 
-    # Take ZERO up from the resistor to a via below the capacitor, then in metal 4 onto the top plate
+    # Run the strip's ZERO track out over the resistor and drop it onto the resistor's far end
+    zero, tail = track("strip", "ZERO"), track("rz", "N0")
+    canvas.rect("met2", Box(zero.x2 - TRACK_WIDTH, zero.y1, tail.x2, zero.y2))
+    risers.column("ZERO", [(middle(zero), "met2", span(tail)), stop(tail, "met1")])
+
+    # Take VOUT up from its bus to a via below the capacitor, then in metal 4 onto the top plate
     via_y = snap_down(capm.y1 - RULES["capm.11"] - RISER_WIDTH // 2 - GRID)
-    head = stop(track("rz", "N0"), "met1")
-    zero = risers.column("ZERO", [head, (via_y, "met4", head[2])], prefer=capm.x1 + cc_w // 4)
-    entry = min(max(zero, top.x1 + STUB_WIDTH // 2), top.x2 - STUB_WIDTH // 2)
-    canvas.rect("met4", Box(min(zero, entry) - STUB_WIDTH // 2, via_y - STUB_WIDTH // 2,
-                            max(zero, entry) + STUB_WIDTH // 2, via_y + STUB_WIDTH // 2))
+    bus = stop(buses[tied.get("VOUT", "VOUT")], "met4")
+    plate = risers.column("VOUT", [bus, (via_y, "met4", bus[2])], prefer=capm.x1 + cc_w // 4)
+    entry = min(max(plate, top.x1 + STUB_WIDTH // 2), top.x2 - STUB_WIDTH // 2)
+    canvas.rect("met4", Box(min(plate, entry) - STUB_WIDTH // 2, via_y - STUB_WIDTH // 2,
+                            max(plate, entry) + STUB_WIDTH // 2, via_y + STUB_WIDTH // 2))
     canvas.rect("met4", Box(entry - STUB_WIDTH // 2, via_y - STUB_WIDTH // 2, entry + STUB_WIDTH // 2,
                             top.y1 + STUB_WIDTH))
 
@@ -304,7 +309,6 @@ def draw_unit(unit, tied=None):
     to_bus("VDDA", track("strip", "VDDA"))
     to_bus("VSS", track("strip", "VSS"))
     to_bus("VBP", track("strip", "VBP"))
-    to_bus("VOUT", track("strip", "VOUT"))
     ring = track("rz", "VSS")
     side = snap_down((ring.x1 + ring.x2) // 2)
     # Keep the via's pad clear of the ring's corners, where a pad wider than the ring leaves a notch
@@ -411,8 +415,8 @@ def enable_cell(array):
 # Array
 
 # Metal 3 spines at both sides that join the rows' buses, with their widths
-SPINES = (("VG", 500), ("VCM", 500), ("VSS", 2000), ("VOUT", 1000), ("VDDA", 2000), ("VBP", 500))
-SPINE_SPACE = 500
+SPINES = (("VSS", 2000, 3000), ("VG", 500, 3000), ("VCM", 500, 500), ("VBP", 500, 500), ("VDDA", 2000, 3000),
+          ("VOUT", 500, 0))
 
 # Enable lines: metal 3 spines from the gates and metal 4 lines in the channel below each row of units
 LINE_WIDTH = 400
@@ -435,10 +439,10 @@ def overlap(first, second):
 
 def lay_spines(spines, side, x):
     """Put the bus spines of one side side by side from x; return the right edge of the last."""
-    for net, width in SPINES:
+    for net, width, space in SPINES:
         spines[side, net] = (x, x + width)
-        x += width + SPINE_SPACE
-    return x - SPINE_SPACE
+        x += width + space
+    return x
 
 
 def grid_of(array):
@@ -479,7 +483,7 @@ def draw_array(array):
         placed[item.row, item.column] = (item, x, y)
 
     # Run each row's buses out to the spines and join them there
-    bus_nets = [net for net, _ in SPINES]
+    bus_nets = [net for net, _, _ in SPINES]
     for row in range(rows):
         y = channel + row * pitch_y
         for net in bus_nets:
