@@ -13,6 +13,7 @@ HELD = re.compile(r"^(VSS|VDDA|VCM|VBP|VG|VOUT|EN\d|on\d|off\d)$", re.IGNORECASE
 # Magic's flat netlist: capacitors and MOS fingers
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 MOS = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8_lvt)\s+(.*)$")
+MIM = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$")
 
 # The kit's junction and overlap parameters, each with the corner factor it is scaled by
 CARD = ("cjs", "cjsws", "cjswgs", "mjs", "mjsws", "mjswgs", "pbs", "pbsws", "pbswgs", "cgdo")
@@ -76,6 +77,25 @@ def read(path):
     return caps, fingers
 
 
+def capacitors(path):
+    """MIM capacitors (top, bottom, w, l in um) of a netlist."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LoadError(f"{path}: {error.strerror}") from None
+    found = []
+    for index, line in enumerate(lines, start=1):
+        if "cap_mim_m3_1" not in line or not line.startswith("X"):
+            continue
+        match = MIM.match(line)
+        values = dict(field.split("=", 1) for field in match.group(3).split() if "=" in field) if match else {}
+        if "w" not in values or "l" not in values:
+            raise LoadError(f"{path}: line {index}: {line.strip()!r} is not a MIM capacitor with w and l")
+        found.append((match.group(1), match.group(2), number(values["w"], f"{path}: line {index}"),
+                      number(values["l"], f"{path}: line {index}")))
+    return found
+
+
 def wiring(caps, node):
     """Wiring capacitance from node to each other net, in farads."""
     found = {}
@@ -84,6 +104,17 @@ def wiring(caps, node):
             if near == node and far != node:
                 found[far] = found.get(far, 0.0) + farads
     return found
+
+
+def hand_mim(root):
+    """cap_mim_m3_1 capacitance per area in F/um^2 and its side offset in um, at the typical corner."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import hand
+
+    try:
+        return hand.mim_constants(root=root.parents[2])
+    except hand.HandError as error:
+        raise LoadError(str(error)) from None
 
 
 def scales(root, corner):
@@ -151,6 +182,26 @@ def devices_by_hand(fingers, node, level, vdd, cards):
     return total
 
 
+def branches_by_hand(mims, caps, fingers, node, vdd, cards, area, offset):
+    """Load on node of the Miller capacitors whose other plate floats in an off unit, less their plate coupling.
+
+    Each capacitor, with the wiring between its plates, is in series with its other plate's wiring and
+    diffusions to every other net, all taken as AC ground. The plate coupling is left out, because the split
+    counts it among the floating nets at its full value.
+    """
+    total = 0.0
+    for top, bottom, w, l in mims:
+        if node not in (top, bottom) or top == bottom:
+            continue
+        other = bottom if top == node else top
+        around = wiring(caps, other)
+        plates = around.pop(node, 0.0)
+        main = area * (w + offset) * (l + offset) + plates
+        shunt = sum(around.values()) + devices_by_hand(fingers, other, 0.0, vdd, cards)
+        total += main * shunt / (main + shunt) - plates
+    return total
+
+
 def offload(values):
     """VOUT and VG capacitance at tt from a run's spec/values.csv, in farads."""
     try:
@@ -189,7 +240,7 @@ def table(parts, hand):
                       f"     - {1e15 * farads / POSITIONS:.1f}"]
         lines += [f"   * - {node}, total", f"     - {1e12 * sum(found.values()):.3f}",
                   f"     - {1e15 * sum(found.values()) / POSITIONS:.1f}"]
-    lines += [f"   * - VOUT, devices by hand (junctions and overlap)", f"     - {1e12 * hand:.3f}",
+    lines += [f"   * - VOUT, devices by hand (junctions, overlap and Miller branches)", f"     - {1e12 * hand:.3f}",
               f"     - {1e15 * hand / POSITIONS:.1f}"]
     return "\n".join(lines) + "\n"
 
@@ -208,7 +259,9 @@ def main(argv=None):
         totals = offload(options.values)
         parts = {node: split(totals[node], wiring(caps, node)) for node in ("VOUT", "VG")}
         cards = {polarity: card(root, polarity) for polarity in ("n", "p")}
-        hand = devices_by_hand(fingers, "VOUT", options.level, options.vdd, cards)
+        hand = devices_by_hand(fingers, "VOUT", options.level, options.vdd, cards) + \
+            branches_by_hand(capacitors(options.netlist), caps, fingers, "VOUT", options.vdd, cards,
+                             *hand_mim(root))
     except LoadError as error:
         print(f"loads: {error}", file=sys.stderr)
         return 2

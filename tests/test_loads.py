@@ -117,7 +117,41 @@ def test_devices_on_vout_agree_with_the_hand_calculation(tmp_path):
     caps, fingers = loads.read(netlist)
     total = loads.offload(tmp_path / "sim" / "spec" / "values.csv")["VOUT"]
     measured = loads.split(total, loads.wiring(caps, "VOUT"))["devices"]
-    hand = loads.devices_by_hand(fingers, "VOUT", 0.4, 1.2, {polarity: loads.card(KIT, polarity)
-                                                             for polarity in ("n", "p")})
+    cards = {polarity: loads.card(KIT, polarity) for polarity in ("n", "p")}
+    hand = loads.devices_by_hand(fingers, "VOUT", 0.4, 1.2, cards) + \
+        loads.branches_by_hand(loads.capacitors(netlist), caps, fingers, "VOUT", 1.2, cards, *loads.hand_mim(KIT))
     print(f"devices on VOUT: measured less wiring {1e12 * measured:.3f} pF, by hand {1e12 * hand:.3f} pF")
     assert agrees(measured, hand)
+
+
+# Miller branches of the off units
+def test_branch_is_the_series_of_its_capacitor_and_shunt():
+    mims = [("VOUT", "CM", 10.0, 10.0)]
+    caps = [("CM", "VSS", 40e-15), ("CM", "VOUT", 10e-15)]
+    found = loads.branches_by_hand(mims, caps, [], "VOUT", 1.2, {}, 2e-15, 0.0)
+    main = 200e-15 + 10e-15
+    assert found == pytest.approx(main * 40e-15 / (main + 40e-15) - 10e-15)
+
+
+def test_branch_with_the_plates_swapped_gives_the_same_load():
+    caps = [("CM", "VSS", 40e-15)]
+    one = loads.branches_by_hand([("VOUT", "CM", 10.0, 10.0)], caps, [], "VOUT", 1.2, {}, 2e-15, 0.0)
+    other = loads.branches_by_hand([("CM", "VOUT", 10.0, 10.0)], caps, [], "VOUT", 1.2, {}, 2e-15, 0.0)
+    assert one == pytest.approx(other) and one > 0
+
+
+def test_branch_off_the_node_adds_nothing():
+    assert loads.branches_by_hand([("A", "B", 10.0, 10.0)], [("B", "VSS", 1e-14)], [], "VOUT", 1.2, {}, 2e-15,
+                                  0.0) == 0.0
+
+
+def test_capacitor_without_its_sides_is_refused(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text("X1 VOUT CM sky130_fd_pr__cap_mim_m3_1 l=10\n")
+    with pytest.raises(loads.LoadError, match="not a MIM capacitor"):
+        loads.capacitors(path)
+
+
+def test_missing_netlist_of_capacitors_is_refused(tmp_path):
+    with pytest.raises(loads.LoadError):
+        loads.capacitors(tmp_path / "none.spice")

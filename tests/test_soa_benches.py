@@ -408,9 +408,7 @@ def hand_lines(array, bit):
     return lines
 
 
-# Listed miss (review row R34): the nulling zero lies below the crossing with 8 units and lifts it above gm1/Cc
-@pytest.mark.xfail(reason="listed miss, review row R34: the nulling zero lifts the crossing with 8 units to "
-                          "43.1 MHz on the schematic against 30.6 MHz for gm1/(2 pi Cc)", strict=False)
+# The first layout missed here while its nulling zero lay below the crossing with 8 units (review row R34)
 def test_gbw_agrees_with_gm1_over_cc(tmp_path):
     from tidal_prims.blocks.soa import SOA_ARRAY
 

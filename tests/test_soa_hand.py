@@ -41,9 +41,7 @@ def loop_point(tmp_path_factory):
     return point, figures(post(directory))
 
 
-# Compare with the loop bench. Listed miss (review row R34): the nulling zero lifts the crossing above gm1/Cc.
-@pytest.mark.xfail(reason="listed miss, review row R34: 43.1 MHz on the schematic against 30.6 MHz for "
-                          "gm1/(2 pi Cc), 37 percent apart", strict=False)
+# Compare with the loop bench; the first layout missed here while its crossing rode the shelf of review row R34
 def test_gbw_is_gm1_over_cc(loop_point):
     point, loop = loop_point
     cc = hand.miller_farads(SOA_UNIT, *hand.mim_constants())
