@@ -5,14 +5,14 @@ The first integrator's amplifier is an array of switchable op-amp (SOA) units,
 as Section 3.4 of "A Design Methodology for Fully Reconfigurable Delta-Sigma
 Data Converters" describes. Each unit is a two-stage Miller amplifier that
 turns off by pulling every gate, and bit k of the 5-bit array turns on 2^k
-units. Both cells pass DRC, LVS and extraction. On the extracted array the DC
-gain, the phase margin and the off current meet the specification, and the
-bias generator holds the spread of the GBW over corners and supplies to 1.73.
-The GBW with 8 units misses the specification at ss (30.2 MHz at 1.2 V
-against 40 MHz), and the phase margin with VOUT in mid-swing misses the
-project's own stretch row at ss. The sections
-below give the sizing, the measured figures and the fourteen attempts behind
-the GBW miss.
+units. Both cells pass DRC, LVS and extraction. This page describes the
+array's second layout. On the extracted array the DC gain, the phase margin
+over all 279 points and over the output swing, and the off current meet the
+specification. The GBW with 8 units misses it at every point (16.25 MHz least,
+at ss and 1.32 V, against 40 MHz), because the 30 off units still load the
+output with about 6 pF in unity feedback. The sections below give the sizing,
+the measured figures, the attempts of both layouts and the hand model that
+bounds what the unit can reach.
 
 Unit
 ----
@@ -20,7 +20,7 @@ Unit
 .. figure:: cells/soa_unit.png
    :width: 90%
 
-   soa_unit, 88.62 um x 39.12 um
+   soa_unit, 74.52 um x 45.62 um
 
 ``SoaUnit`` in ``tidal_prims/blocks/soa.py`` is built from the library's
 primitives. The PMOS common-centroid pair takes VG on side A and VCM on side
@@ -29,17 +29,18 @@ B. The NMOS mirror load mirrors side A (its diode, MIRROR) into side B
 branch 0 and the second stage's source in branch 1. The NMOS second stage
 drives VOUT from STAGE1.
 
-The Miller branch runs from VOUT through the Miller switch, a transmission
-gate in the unit's strip, to CMILLER, then through the MIM capacitor (bottom
-plate on CMILLER, top plate on ZERO) and the res_high_po nulling resistor to
-STAGE1. The gate sits on the VOUT side so that an off unit leaves only the
-gate's own diffusion on VOUT. It is a transmission gate because VOUT swings to
-within 0.15 V of either rail. When EN is low the strip pulls PGATE to VDDA and
-MIRROR and STAGE1 to VSS, and opens the pass switch from VBP and the Miller
-gate.
+The Miller branch runs from VOUT through the MIM capacitor (top plate on
+VOUT, bottom plate on CMILLER), then through the Miller switch, a transmission
+gate in the unit's strip, to ZERO, and through the res_high_po nulling
+resistor to STAGE1. The gate sits between the capacitor and the resistor, at
+the DC level of STAGE1, so its resistance does not follow VOUT through the
+swing (review row R35). An off unit leaves on VOUT the capacitor in series
+with the capacitance of CMILLER, and no switch diffusion. When EN is low the
+strip pulls PGATE to VDDA and MIRROR and STAGE1 to VSS, and opens the pass
+switch from VBP and the Miller gate.
 
 The top level of the schematic that ``tidal-prims build`` writes to
-``build/spice/soa_unit.spice`` reads as follows, with the 28 second-stage
+``build/spice/soa_unit.spice`` reads as follows, with the 8 second-stage
 fingers and the two dummies written here as one line each:
 
 .. code-block:: spice
@@ -48,11 +49,11 @@ fingers and the two dummies written here as one line each:
    XPAIR VG VCM MIRROR STAGE1 TAIL VDDA soa_pair
    XLOAD MIRROR STAGE1 VSS soa_load
    XSOURCES PGATE TAIL VOUT VDDA soa_sources
-   XMSTAGE2 VOUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=28
-   XMSTAGE2DUMMY VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=2
-   XCC ZERO CMILLER sky130_fd_pr__cap_mim_m3_1 W=18.5 L=10
-   XRZ ZERO STAGE1 VSS sky130_fd_pr__res_high_po_0p69 l=24
-   XSTRIP PGATE VBP MIRROR STAGE1 VOUT CMILLER EN ENB VDDA VSS soa_strip
+   XMSTAGE2 VOUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=8
+   XMSTAGE2DUMMY VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=2
+   XCC VOUT CMILLER sky130_fd_pr__cap_mim_m3_1 W=20 L=10
+   XRZ ZERO STAGE1 VSS sky130_fd_pr__res_high_po_0p69 l=12
+   XSTRIP PGATE VBP MIRROR STAGE1 CMILLER ZERO EN ENB VDDA VSS soa_strip
    .ends
 
 .. list-table:: Switches of soa_strip (L of 0.35 um for NMOS, 1 um for PMOS that hold VDDA, 0.35 um for the Miller gate)
@@ -75,8 +76,8 @@ fingers and the two dummies written here as one line each:
      - MIRROR or STAGE1, VSS
      - ENB
    * - MILLER_N, MILLER_P
-     - NMOS and PMOS, 16 x 2 um each
-     - VOUT, CMILLER
+     - NMOS and PMOS, 4 x 4 um each
+     - CMILLER, ZERO
      - EN, ENB
 
 .. list-table:: Ports of ``.subckt soa_unit VCM VG VOUT VBP EN ENB VDDA VSS``
@@ -119,25 +120,27 @@ fingers and the two dummies written here as one line each:
      - NMOS 1:1, 4 fingers of 0.5 um x 0.5 um a branch
      - sets MIRROR near the second stage's VGS
    * - sources (soa_sources)
-     - PMOS 1:7, 8 fingers of 1.5 um x 1 um a unit (tail 8, second stage 56)
-     - L of 1 um for the off current (review row R1), 7 times the tail
-       current in the second stage for its gm
+     - PMOS 1:10, 2 fingers of 6 um x 1 um a unit (tail 2, second stage 20)
+     - L of 1 um for the off current (review row R1), 10 times the tail
+       current in the second stage for its gm; wide fingers leak a third of
+       what fingers of 1.5 um leak per micron
    * - second stage
-     - NMOS, 28 fingers of 1 um x 0.5 um
-     - the same current density as the load, so that STAGE1 sits at MIRROR
+     - NMOS, 8 fingers of 5 um x 0.5 um
+     - the current density of the load, so that STAGE1 sits at MIRROR
    * - Miller capacitor
-     - cap_mim_m3_1, 18.5 um x 10 um
-     - with Rz, the best one-unit margin that stays put over the output swing
+     - cap_mim_m3_1, 20 um x 10 um
+     - the least that keeps 55 degrees with one unit at ff and 1.32 V with
+       3 degrees to spare
    * - nulling resistor
-     - res_high_po_0p69, 24 um
-     - puts the zero near the one-unit crossing, while gm1 x Rz stays below 1
+     - res_high_po_0p69, 12 um
+     - keeps gm1 (Rz + R_gate - 1/gm2) near 0.5 at ss and 1.08 V, where the
+       gate's resistance is highest, so the loop has no shelf near 0 dB
        (review rows R34 and R35)
    * - switch strip
      - soa_strip: the switches of the library's strip_soa_unit, with the
-       Miller switch replaced by a transmission gate of 16 fingers of 2 um x
-       0.35 um a side
-     - closes the Miller branch over the whole output swing, with a
-       resistance small beside Rz at mid-supply
+       Miller switch replaced by a transmission gate of 4 fingers of 4 um x
+       0.35 um a side between CMILLER and ZERO
+     - closes the Miller branch at the level of STAGE1 at every corner
 
 Every PMOS that holds VDDA on its source while the unit is off (the sources,
 the pull-up and the PMOS of the pass switch) has L of 1 um, as review row R1
@@ -152,7 +155,9 @@ for the DC gain, and the tail loses current below about 0.2 V, so the loop
 gain at 1.08 V is 2 to 3 dB below that at 1.32 V, and the GBW at ss falls by
 13 percent from 1.32 V to 1.08 V.
 
-The plan assumed that the 30 off units load the output with about 1.5 pF. On
+The first layout (88.62 um x 39.12 um, Miller gate of 16 fingers of 2 um a
+side on VOUT, 6,556 fingers in the array) was sized as follows. The plan
+assumed that the 30 off units load the output with about 1.5 pF. On
 the extracted array, with every unit off, VOUT carries 3.87 pF and VG 1.93 pF
 (an AC run of the merged netlist at 1 MHz, 2026-12-20, with the first
 Miller gate of 4 fingers a side), about 190 fF a unit. The final, wider gate
@@ -177,13 +182,48 @@ and the margin nearly the same at every output level. Cc of 18.5 x 10 um then
 gives 58.4 degrees with one unit at ff, and the GBW follows gm1/Cc, which is
 short of the specification at ss.
 
+Second layout
+~~~~~~~~~~~~~
+
+The second layout keeps the topology and the pair and changes four things.
+
+- The Miller gate moved from VOUT to between Cc and Rz. Its resistance then
+  follows the level of STAGE1, which is fixed, and not VOUT: 4 fingers of
+  4 um a side give about 5 kOhm at ss and 1.08 V (STAGE1 near 0.60 V) and a
+  few hundred Ohm at ff and 1.32 V. The margin over the swing no longer
+  depends on the gate (phase_margin_swing 60.9 degrees least, against 48.2 on
+  the first layout on the generator).
+- Fewer and wider fingers: the sources in 2 fingers of 6 um a unit, the
+  second stage in 8 fingers of 5 um, the gate in 4 of 4 um. Magic's netlist of
+  the array holds 3,804 fingers (6,556 before), and the unit's VOUT tracks
+  are shorter. Wide fingers of pfet_01v8_lvt leak much less per micron than
+  fingers of 1.5 um (4.7 nA for the 120 um second-stage source at ff and
+  1.32 V, against 12.7 nA for 84 um), so the second stage could grow to 10
+  tails while the array's off current fell from 0.49 to 0.19 uA. They also
+  carry less current at the generator's VBP, so the tail runs at about 7.5 uA
+  at tt and 1.2 V (about 10.5 uA before), and gm1 at 54.9 uS (72.7 uS).
+- VG and VOUT are buses of 0.4 um with 3 um to their neighbours, in the unit
+  and in the array's spines, and VG no longer runs beside VCM.
+- Rz is half as long, so gm1 (Rz + R_gate - 1/gm2) stays near 0.5 at ss and
+  1.08 V, where the gate's resistance is highest, and Cc is 20 x 10 um.
+
+With every unit off, VOUT carries 4.45 pF and VG 1.83 pF at tt (5.09 and
+1.95 pF on the first layout). The GBW with 8 units now follows gm1/Cc within
+1 percent on the schematic, and no crossing rides the shelf of review row
+R34. The GBW at ss is 16.3 to 22.0 MHz. It is lowest at 1.32 V, where the
+gate's resistance is least and the nulling zero lifts the loop the least. A
+halved input pair (8 fingers a side) took 0.6 pF off VG but left the tail
+0.12 V of VSD at ss and 1.08 V, so the pair stays at 16 fingers a side. The
+attempts and the hand model below show that the GBW needs the off units' load
+near the plan's budget and about twice the second stage's gm.
+
 Array
 -----
 
 .. figure:: cells/soa_array.png
    :width: 90%
 
-   soa_array, 777.13 um x 188.48 um
+   soa_array, 678.33 um x 214.48 um
 
 ``SoaArray`` places 31 units and one dummy unit in a 4 x 8 grid. Bit k turns
 on 2^k units, which are placed point-symmetrically about the grid's centre.
@@ -207,13 +247,14 @@ spines on both sides, so the wiring of VOUT and VG is symmetric.
 Simulating the extracted array
 ------------------------------
 
-Magic writes one device for every finger, 6,556 of them for the array. The
-kit's MOS models are built once per instance, so ngspice takes about 20 s and
-2 GB to read that netlist. ``make merged`` runs ``signoff extract`` and then
+Magic writes one device for every finger, 3,804 of them for the second
+layout of the array (6,556 for the first). The kit's MOS models are built once
+per instance, so ngspice takes about 34 s to read that netlist and run one
+loop point (tt, 1.2 V, 8 units, one core, 2026-12-21), against 3 s on the
+merged netlist. ``make merged`` runs ``signoff extract`` and then
 ``tidal-prims merge``, which joins parallel fingers (same nets, kind and size)
 into one device with m and the fingers' summed junction area and perimeter,
-and keeps every other line. The merged netlist has 539 devices and a loop run
-takes about 2 s. ``signoff/integrator1.toml`` names it as the array's
+and keeps every other line. The merged netlist has 539 devices. ``signoff/integrator1.toml`` names it as the array's
 ``extracted`` netlist, so every corner run simulates it. It gives the same
 loop figures as Magic's own netlist (49.236 dB against 49.236 dB and 41.4866
 against 41.4889 MHz at tt, 1.2 V and 8 units, first-pass unit, 2026-12-20),
@@ -233,11 +274,11 @@ feedback into 1 pF with every off unit in place. Its probe holds VOUT at
 project's own stretch row ``phase_margin_swing`` moves VOUT to 0.15, 0.53 and
 0.93 V at 1.08 V. The leak bench holds VOUT and VG at 0.4 V with every unit
 off. The op bench shares the supply current over the 8 units on. The figures
-below come from ``signoff sim -j 5 signoff/integrator1.toml loop leak op bias
---out build/after`` on 2026-12-20, on the merged extraction of the array and
-the extraction of the generator. Each range runs over the unit counts of the
-row (1 to 31 for the phase margin, 1, 8 and 31 for the DC gain, 8 for the
-GBW).
+below come from ``signoff sim -j 7 signoff/integrator1.toml loop leak op
+offload --out build/second`` on 2026-12-21, on the merged extraction of the
+array's second layout and the extraction of the generator. Each range runs
+over the unit counts of the row (1 to 31 for the phase margin, 1, 8 and 31
+for the DC gain, 8 for the GBW).
 
 .. list-table::
    :header-rows: 1
@@ -249,55 +290,98 @@ GBW).
      - 1.32 V
    * - dc_gain (50 dB or more)
      - tt / ss / ff
-     - 55.43 / 56.53 / 52.96 dB
-     - 56.70 / 57.72 / 54.62 dB
-     - 57.46 / 58.30 / 55.73 dB
+     - 55.40 / 56.43 / 53.37 dB
+     - 56.14 / 56.99 / 54.50 dB
+     - 56.66 / 57.35 / 55.31 dB
    * - gbw (40 MHz or more)
      - tt / ss / ff
-     - **37.8** / **30.2** / 46.0 MHz
-     - **38.7** / **30.2** / 48.6 MHz
-     - 41.3 / **31.9** / 52.2 MHz
+     - **21.98** / **21.98** / **26.53** MHz
+     - **20.58** / **18.08** / **26.02** MHz
+     - **20.37** / **16.25** / **26.51** MHz
    * - phase_margin, least (55 degrees or more)
      - tt / ss / ff
-     - 62.5 / 68.0 / 58.7 degrees
-     - 60.9 / 64.9 / 57.5 degrees
-     - 60.5 / 64.3 / 57.0 degrees
+     - 67.3 / 76.5 / 61.4 degrees
+     - 64.4 / 72.3 / 59.3 degrees
+     - 62.4 / 67.0 / 58.3 degrees
    * - phase_margin_swing, own stretch, least (55 degrees or more)
      - tt / ss / ff
-     - 63.7 / **48.2** / 59.2 degrees
+     - 66.8 / 76.1 / 60.9 degrees
      -
      -
    * - array_off_current (1 uA or less)
      - tt / ss / ff
-     - 0.048 / 0.008 / 0.447 uA
-     - 0.050 / 0.009 / 0.469 uA
-     - 0.053 / 0.010 / 0.491 uA
+     - 0.018 / 0.004 / 0.173 uA
+     - 0.019 / 0.005 / 0.182 uA
+     - 0.020 / 0.005 / 0.191 uA
    * - unit_current, stretch (40 uA or less)
      - tt / ss / ff
-     - 87.4 / 84.7 / 100.1 uA
-     - 83.8 / 74.3 / 99.1 uA
-     - 84.3 / 73.4 / 100.5 uA
+     - 87.2 / 88.7 / 97.5 uA
+     - 82.3 / 75.2 / 95.9 uA
+     - 82.8 / 74.0 / 97.4 uA
+   * - offload_vout and offload_vg, own stretch (2.0 and 0.7 pF or less)
+     - tt / ss / ff
+     -
+     - 4.45 and 1.83 / 4.55 and 1.85 / 4.35 and 1.81 pF
+     -
 
-The least phase margin is 57.0 degrees with one unit at ff and 1.32 V. The
-GBW misses at ss at every supply and at tt below 1.32 V. The off current meets
-the plan's 0.5 uA budget at ff and 1.32 V, and the generator adds nothing to
-it, because it sits on VDDB. The DC gain falls to 34 to 47 dB with VOUT at
-0.15 or 0.93 V (the stage-2 devices leave saturation there), which no row
-judges.
+The least phase margin is 58.3 degrees with one unit at ff and 1.32 V, and
+the swing row holds 60.9 degrees at ff, 1.08 V and VOUT at 0.53 V. The GBW
+misses at every point. The spread of the 8-unit GBW over the nine points is
+1.63 (``scripts/spread.py build/second/spec/values.csv``). The off current is
+0.19 uA at ff and 1.32 V, under the plan's own line of 0.5 uA.
 
-The own stretch row ``phase_margin_swing`` now misses at ss, 1.08 V, 31 units
-and VOUT at 0.53 V (48.2 degrees). The generator gives the pair more current
-at ss than the first array's 1/R^2 bench bias did, so gm1 rises while the
-Miller gate's resistance, highest in mid-swing at 1.08 V, stays: review row
-R35's rule gm1 (Rz + R_gate - 1/gm2) < 1 holds with less room. The array's
-second layout must hold it.
+First and second layout
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Both on the extracted generator: the first layout in run ``build/after``
+(2026-12-20, at commit 981027e), the second in run ``build/second``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First layout
+     - Second layout
+   * - unit, array
+     - 88.62 x 39.12 um, 777.13 x 188.48 um
+     - 74.52 x 45.62 um, 678.33 x 214.48 um
+   * - fingers in Magic's netlist of the array
+     - 6,556
+     - 3,804
+   * - VOUT and VG with every unit off, tt
+     - 5.09 and 1.95 pF
+     - 4.45 and 1.83 pF
+   * - dc_gain, least
+     - 52.96 dB
+     - 53.37 dB
+   * - gbw, least (ss)
+     - 30.2 MHz (1.2 V), on the shelf of review row R34
+     - 16.25 MHz (1.32 V), no shelf
+   * - phase_margin, least
+     - 57.0 degrees
+     - 58.3 degrees
+   * - phase_margin_swing, least
+     - **48.2** degrees (ss, 1.08 V, 31 units, VOUT 0.53 V)
+     - 60.9 degrees
+   * - array_off_current, ff and 1.32 V
+     - 0.49 uA
+     - 0.19 uA
+   * - unit_current at tt and 1.2 V
+     - 83.8 uA
+     - 82.3 uA
+
+The first layout's GBW came from the nulling zero's shelf, with 8 units the
+crossing sat where the loop gain ran flat near 0 dB, and the same shelf took
+the margin to 48.2 degrees in mid-swing. The second layout trades that
+figure for a loop whose crossing follows gm1/Cc at every point.
 
 Before and after the generator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same extracted array, first on the 1/R^2 bench bias of the first pass
-(``signoff sim -j 2 signoff/integrator1.toml loop leak op`` at commit 56eb2cd,
-2026-12-20), then on the generator (run ``build/after`` above). The spread is
+The first layout's extracted array, first on the 1/R^2 bench bias of the
+first pass (``signoff sim -j 2 signoff/integrator1.toml loop leak op`` at
+commit 56eb2cd, 2026-12-20), then on the generator (run ``build/after``,
+2026-12-20, at commit 981027e). The spread is
 the largest over the least 8-unit GBW of the nine points, which
 ``scripts/spread.py`` prints after every sign-off and fails above 2.0.
 
@@ -361,27 +445,59 @@ every unit off and the generator running, drives each node in turn with an
 AC source at 1 MHz while the other is held, and prints the capacitance of
 each to AC ground. The project's own stretch rows ``offload_vout`` (2.0 pF or
 less) and ``offload_vg`` (0.7 pF or less) hold the budget of the array's
-second layout. They miss with 5.09 pF and 1.95 pF at tt (5.21 and 1.97 pF at
-ss, 4.96 and 1.93 pF at ff; ``signoff sim signoff/integrator1.toml offload``,
-2026-12-20).
+second layout. They miss with 4.45 pF and 1.83 pF at tt (4.55 and 1.85 pF at
+ss, 4.35 and 1.81 pF at ff; run ``build/second``, 2026-12-21). The first
+layout gave 5.09 and 1.95 pF at tt.
 
 ``make loads`` splits each node by where its load comes from, with the
 wiring capacitors of Magic's netlist of the array. Wiring to a net that the
 bench holds (a rail, VCM, VBP, the enables or the other node) loads the node
-in full. Coupling to a net that floats in an off unit (its Miller node or a
+in full. Coupling to a net that floats in an off unit (its Miller node CMILLER or a
 switch's inner node) is listed apart. The devices are the measured total less
-all wiring.
+all wiring. The table below is of the second layout (``make loads``,
+2026-12-21).
 
 .. include:: soa/loads.rst
 
 The plan's budget for the second layout is 1.4 pF of devices and 0.6 pF of
-wiring on VOUT, and 0.45 pF of devices and 0.25 pF of wiring on VG. The first
-array has 1.88 pF of devices and 3.21 pF of wiring on VOUT, of which 1.44 pF
-couples to the off units' own floating nets, and 0.80 pF of devices and
-1.15 pF of wiring on VG. The devices on VOUT agree with a hand calculation
-from the drawn junction areas and perimeters of Magic's netlist and the kit's
-CJ, CJSW, CJSWG and CGDO at their reverse bias (1.950 pF against 1.882 pF,
-``tests/test_loads.py``, which allows 15 percent). No hand calculation of VG
+wiring on VOUT, and 0.45 pF of devices and 0.25 pF of wiring on VG.
+
+.. list-table:: Load with every unit off, tt, 1.2 V (pF)
+   :header-rows: 1
+
+   * - Part
+     - Budget
+     - First layout
+     - Second layout
+   * - VOUT, devices (with the Miller branches of the off units)
+     - 1.4
+     - 1.88
+     - 2.34
+   * - VOUT, wiring to held and floating nets
+     - 0.6
+     - 3.21
+     - 2.11
+   * - VG, devices
+     - 0.45
+     - 0.80
+     - 0.80
+   * - VG, wiring
+     - 0.25
+     - 1.15
+     - 1.03
+
+The second layout moved load from wiring to devices on VOUT. With the
+Miller gate between Cc and Rz, each off unit hangs its capacitor in series
+with CMILLER's own capacitance (the gate's diffusions and overlaps and about
+20 fF of wiring) on VOUT, about 22 fF a unit, where the first layout hung the
+gate's diffusions and their wiring. The second stage and its source carry
+1.62 pF of junctions and overlap. The devices on VOUT agree with a hand
+calculation from the drawn junction areas and perimeters of Magic's netlist
+and the kit's CJ, CJSW, CJSWG and CGDO at their reverse bias, plus each off
+unit's Miller capacitor (from its drawn sides and the kit's capacitance per
+area) in series with its CMILLER's wiring and diffusions (2.308 pF against
+2.339 pF, ``tests/test_loads.py``, which allows 15 percent; 1.950 against
+1.882 pF on the first layout, whose Miller gate sat on VOUT). No hand calculation of VG
 is given, because an off pair's gate sees a channel that is neither on nor
 cleanly off.
 
@@ -483,6 +599,70 @@ without the shelf: 55 degrees with one unit costs the GBW at ss down to about
 R33): the VOUT and VG wiring of the unit (tracks along the 56-finger source
 row and the metal 4 buses) and the devices on VOUT.
 
+Attempts of the second layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was built, extracted, merged and simulated with ``signoff sim``
+on 2026-12-21, at ss, 1.08 V with 8 units and at ff, 1.32 V with 1 and 31
+units (VOUT at VCM), with the offload bench at tt (a scratch script, not in
+the repository). The Cc and Rz sweep ran the loop deck of those runs in
+ngspice on the merged netlist with the MIM width and the resistor length
+changed, at ss, 1.08 V with 1, 8 and 31 units and VOUT at 0.4 and 0.53 V, and
+at ff, 1.08 and 1.32 V with one unit and VOUT at 0.15, 0.4 and 0.93 V. All
+attempts A to F have the Miller gate of 4 x 4 um a side between Cc and Rz
+and the sources in fingers of 6 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - GBW, ss, 1.08 V, 8 units
+     - Margin, ff, 1.32 V, 1 unit
+     - VOUT and VG off load, tt
+   * - A. Pair halved to 8 fingers a side, sources 1:8, stage 2 of 8 x
+       4.5 um, Cc 18.5 x 10 um, Rz 24 um
+     - 79.5 MHz at 82 degrees, on the shelf
+     - 66.4 degrees
+     - 3.96 and 1.25 pF
+   * - B. As A with the pair at 16 fingers a side (the tail had 0.12 V of
+       VSD at ss and 1.08 V with the halved pair)
+     - 91.0 MHz at 56 degrees, on the shelf
+     - 61.6 degrees
+     - 4.01 and 1.83 pF
+   * - C. As B with sources 1:10, stage 2 of 8 x 5 um and a pull-down on the
+       tail node in off units
+     - 99.1 MHz at 48 degrees, on the shelf
+     - 64.0 degrees
+     - 4.47 and 1.84 pF
+   * - D. As C without the tail pull-down (it left VG as it was), Rz 10 um
+     - 22.0 MHz
+     - 54.2 degrees
+     - 4.42 and 1.83 pF
+   * - E. As D with sources 1:14 and stage 2 of 8 x 7 um
+     - 22.3 MHz
+     - 57.9 degrees
+     - 5.37 and 1.83 pF
+   * - Sweep on D: Cc 16 to 21 um wide, Rz 10 to 22 um
+     - 19.4 to 26.6 MHz below the shelf; 65 to 90 MHz at Rz of 18 um or more
+     - 51.5 to 62.8 degrees least over the swing
+     -
+   * - F. Chosen: as D with Cc 20 x 10 um and Rz 12 um (315 points and the
+       swing row, run ``build/second``)
+     - 21.98 MHz (16.25 MHz least, at 1.32 V)
+     - 58.3 degrees
+     - 4.45 and 1.83 pF
+
+Attempts A to C show the shelf again: with Rz of 24 um and the gate's 5 kOhm
+at ss and 1.08 V, gm1 (Rz + R_gate - 1/gm2) is near 1, and the 8-unit
+crossing jumps to 80 to 100 MHz while the margin there falls to 48 degrees.
+Attempt E shows that a larger second stage buys the margin only slowly,
+because its drains add about 0.9 pF to VOUT. The sweep shows the same trade
+as the first layout: below the shelf, every Cc and Rz that keeps 55 degrees
+with one unit at ff leaves the 8-unit GBW at ss under 27 MHz. The GBW row
+stays open with 16.25 MHz least. The hand model below gives the same verdict:
+40 MHz needs the off units' load near the plan's 2.7 pF and about twice the
+second stage's gm.
+
 Loop gain
 ---------
 
@@ -492,14 +672,14 @@ Loop gain
    Loop gain T of the extracted array in unity feedback into 1 pF at 1, 8 and
    31 units, at tt and 1.2 V (solid) and at ff and 1.32 V (dashed), where the
    phase margin is least, with each crossing marked, on the extracted bias
-   generator. Made by ``make bode VALUES=build/after/spec/values.csv`` after
-   the run ``build/after`` of the measured figures, on 2026-12-20.
+   generator. Made by ``make bode VALUES=build/second/spec/values.csv`` after
+   the run ``build/second`` of the measured figures, on 2026-12-21.
 
 ``make bode`` runs the loop bench at tt and 1.2 V for 1, 8 and 31 units with
 VOUT at VCM and draws the magnitude and phase of T. If you set ``VALUES`` to
 the ``spec/values.csv`` of a loop sweep or a sign-off run, it also draws the
 three unit counts at the corner and supply of that run's least phase margin,
-here ff and 1.32 V with one unit, at 57.0 degrees.
+here ff and 1.32 V with one unit, at 58.3 degrees.
 
 .. list-table:: Crossings of the plot
    :header-rows: 1
@@ -508,20 +688,20 @@ here ff and 1.32 V with one unit, at 57.0 degrees.
      - tt, 1.2 V
      - ff, 1.32 V
    * - 1
-     - 19.7 MHz, 60.9 degrees
-     - 24.7 MHz, 57.0 degrees
+     - 15.2 MHz, 64.4 degrees
+     - 18.6 MHz, 58.3 degrees
    * - 8
-     - 38.7 MHz, 105.2 degrees
-     - 52.2 MHz, 100.0 degrees
+     - 20.6 MHz, 101.0 degrees
+     - 26.5 MHz, 95.7 degrees
    * - 31
-     - 39.4 MHz, 118.2 degrees
-     - 54.5 MHz, 115.5 degrees
+     - 20.7 MHz, 107.2 degrees
+     - 26.8 MHz, 102.9 degrees
 
-With one unit the second pole lies below the crossing, so the margin is least
-there and the nulling zero holds it. More units move the second pole out with
-their gm2, and the zero then lifts the phase near the crossing. With 31 units
-at ff the loop gain runs just below 0 dB from about 40 to 150 MHz, which is
-the shelf of review row R34 held under 0 dB.
+With one unit the second pole lies near the crossing, so the margin is least
+there. More units move the second pole out with their gm2, and the nulling
+zero then lifts the phase above the crossing. With 8 and 31 units the loop
+gain flattens near -7 dB from about 50 to 200 MHz, which is the shelf of
+review row R34 held well under 0 dB.
 
 Off-current budget
 ------------------
@@ -537,7 +717,7 @@ for example ``signoff sim signoff/integrator1.toml budget --schematic
 out.
 
 ``make budget`` runs it and the leak bench on the extracted array at ff and
-1.32 V, and writes the table below (run of 2026-12-20, final unit). The pass
+1.32 V, and writes the table below (run of 2026-12-21, second layout). The pass
 switch row is the current that leaves the unit's VBP pin, which the pull-up
 feeds from VDDA. The pull-up row is the rest of the pull-up's current. The
 rest of the unit is its ammeter less the tail, the second-stage source and
@@ -545,15 +725,14 @@ the pull-up.
 
 .. include:: soa/budget.rst
 
-The budget of 31 units, the dummy and the enable gates is 491.5 nA. It lies
-within 0.1 nA of the schematic array in the same run and within 0.005 nA of
-``leak.array_ua`` on the extracted array, and meets the plan's 0.5 uA with 2
-percent to spare. The second-stage source (56 fingers of 1.5 um, 84 um) takes
-85 percent of a unit's off current and the tail (12 um) 12 percent, the
-reverse of the plan's budget. Each further 10 um of second-stage source adds
-about 1.5 nA a unit and 47 nA to the array, so the second stage cannot grow
-much further without a device in series. The enable gates take 10.7 nA, just
-over the plan's 0.01 uA line.
+The budget of 31 units, the dummy and the enable gates is 190.6 nA on the
+second layout (491.5 nA on the first). It lies within 0.02 nA of the
+schematic array in the same run and of ``leak.array_ua`` on the extracted
+array, and meets the plan's 0.5 uA with room. The second-stage source (20
+fingers of 6 um, 120 um) takes 84 percent of a unit's off current, 4.7 nA,
+where 56 fingers of 1.5 um (84 um) took 12.7 nA: a wide finger of
+pfet_01v8_lvt leaks about a third of what a narrow one leaks per micron. The
+enable gates take 10.7 nA, just over the plan's 0.01 uA line.
 
 Hand calculations
 -----------------
@@ -571,32 +750,36 @@ within 30 % and the DC gain within 3 dB, so a factor of 2 fails either test.
    * - Quantity
      - Value
    * - gm1, input side of the pair (16 fingers)
-     - 72.69 uS
-   * - Cc, 2.00 fF/um^2 x (18.5 um + 0.15 um) x (10 um + 0.15 um)
-     - 378.6 fF
+     - 54.94 uS
+   * - Cc, 2.00 fF/um^2 x (20 um + 0.15 um) x (10 um + 0.15 um)
+     - 409.0 fF
    * - gm1/(2 pi Cc)
-     - 30.56 MHz
+     - 21.38 MHz
    * - loop.gbw_mhz, schematic / extracted
-     - 43.09 MHz / 38.68 MHz
+     - 21.61 MHz / 20.58 MHz
    * - gds of the pair's output side, of the load's output branch
-     - 4.05 uS, 0.90 uS
+     - 2.85 uS, 0.72 uS
    * - gm2, gds of the second stage, gds of its source
-     - 1147 uS, 14.74 uS, 9.82 uS
+     - 1321 uS, 19.53 uS, 12.06 uS
    * - gm1/(gds1 + gds_load) x gm2/(gds2 + gds_source)
-     - 14.7 x 46.7, 56.71 dB
+     - 15.4 x 41.8, 56.18 dB
    * - loop.gain_db, schematic / extracted
-     - 56.70 dB / 56.70 dB
+     - 56.14 dB / 56.14 dB
 
-The DC gain agrees within 0.01 dB. The GBW does not: the nulling zero, about
-gm1 x (Rz + R_gate - 1/gm2) below 0 dB, lifts the crossing with 8 units 41
-percent above gm1/(2 pi Cc) on the schematic and 27 percent on the
-extraction. Both GBW tests are kept as listed misses (review row R34). The
+The DC gain agrees within 0.04 dB and the GBW within 1.1 percent on the
+schematic. On the first layout the GBW test missed (43.1 MHz on the
+schematic against 30.6 MHz for gm1/(2 pi Cc)), because its 8-unit crossing
+rode the shelf of review row R34, and it was kept as a listed miss. On the
+second layout both GBW tests pass, and they are no longer listed misses. The
 schematic figures are printed by ``python3 -m pytest -s
 tests/test_soa_hand.py``, and the extracted ones come from the run
-``build/after`` of the measured figures.
+``build/second`` of the measured figures.
 
 Hand model
 ----------
+
+The hand model was built and fitted on the first layout, before the redraw,
+and its region guided the second.
 
 ``scripts/unit_model.py`` is a small-signal model of n units in parallel in the
 loop bench (unity feedback through the probe, 1 pF on VOUT). It solves the
@@ -769,7 +952,7 @@ junctions and gate in C1 and the output node. The gate between Cc and Rz is
      - 51.2 MHz at Cc 189 fF, Rz 4.73 kOhm
 
 With the shelf allowed up to 1, the gate between Cc and Rz also admits
-designs at today's load (2 of 100 with gm2 x 1, 2 with x 2 and 3 with x 3),
+designs at the first layout's load (2 of 100 with gm2 x 1, 2 with x 2 and 3 with x 3),
 every one with a shelf of 0.73 to 0.87 and a modelled GBW of 81 to 132 MHz.
 They ride the shelf that review row R34 rejects. With the gate on VOUT
 nothing reaches 40 MHz at either load or shelf limit, because the gate's 5.5 kOhm in
@@ -777,7 +960,7 @@ mid-swing at ss and 1.08 V lifts the shelf, and every Rz low enough to keep
 it down costs the one-unit margin.
 
 The only designs that hold without the shelf need the budget load, the Miller
-gate between Cc and Rz and about twice today's gm2. With gm2 x 2, Cc of
+gate between Cc and Rz and about twice the first layout's gm2. With gm2 x 2, Cc of
 227 fF and Rz of 4.73 kOhm the model gives 42.3 MHz, short of 46.4 MHz once
 its own error is taken out. With gm2 x 3, Cc of 189 fF and Rz of 4.73 kOhm it
 gives 51.2 MHz, 44 MHz with the error taken out, and margins of 58.2 degrees
@@ -793,23 +976,27 @@ wiring and of Rz, the non-quasi-static delay of the devices, the coupling of
 VOUT to the floating nets of off units beyond their measured capacitance,
 and any change of the off units' load with VOUT. The off load is scaled as
 a whole, not split into wiring that stays and devices that switch, and the
-new gate's nodes are estimated from today's gate at half its width. The
-scan's gm1 and gm2 are today's at each corner, so a redrawn unit must be
+new gate's nodes are estimated from the first layout's gate at half its width. The
+scan's gm1 and gm2 are the first layout's at each corner, so a redrawn unit must be
 measured again before its numbers count.
 
 Open items
 ----------
 
-- The GBW row misses at ss and at tt (30.2 MHz at ss and 1.08 V, 38.7 MHz at
-  tt and 1.2 V, on the generator). The load of the off units sets the one-unit margin, which
-  sets Cc. The next step is a unit with less wiring and fewer devices on VOUT
-  and VG (review row R33). A faster unit also serves review row R28.
-- The stretch row unit_current misses (73.4 to 100.5 uA against 40 uA).
-- The own stretch row phase_margin_swing misses at ss, 1.08 V, 31 units and
-  VOUT at 0.53 V (48.2 degrees) since the generator (review rows R35 and
-  R39).
+- The GBW row misses at every point (16.25 MHz least, at ss and 1.32 V). The
+  off units load the output with about 6.3 pF in unity feedback, and the
+  one-unit margin at ff sets Cc. The hand model needs the off units' load
+  near the plan's 2.7 pF and about twice the second stage's gm. A faster
+  unit also serves review row R28.
+- The off units' load misses the plan's budget (own stretch rows
+  offload_vout and offload_vg): 4.45 and 1.83 pF at tt against 2.0 and
+  0.7 pF. The unit is 74.5 x 45.6 um, not the half of the first that the plan
+  asked, because the Miller capacitor still sits beside the devices.
+- The stretch row unit_current misses (74.0 to 97.5 uA against 40 uA).
 - The wake bench must cover turning units off and on away from VCM (review
-  rows R36 and R37).
+  rows R36 and R37). With the Miller gate between Cc and Rz, CMILLER floats
+  in an off unit, so these rows apply to CMILLER and ZERO.
 - The shorted-Miller entry on phase_margin runs only with ``--release``: a
   layout fault can't use the merged netlist, so its 279 runs read Magic's own
-  extraction at about 25 s each, about 2 CPU hours (review row R9).
+  extraction at about 34 s each (3,804 fingers), about 2.6 CPU hours (review
+  row R9).
