@@ -10,7 +10,7 @@ vramp tramp 0 {ramp}
 xbias vbp vcm vddb 0 bias_gen
 
 * Load VBP with one unit's tail and both pair halves, their gates at VCM
-xtail tail vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 m=8
+xtail tail vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=2
 vtail tail common 0
 xpair 0 vcm common vddb sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.65 m=32
 

@@ -144,10 +144,15 @@ simulation at a corner other than the law's).
 Operating point
 ---------------
 
-These figures come from ``signoff sim -j 5 signoff/integrator1.toml loop leak
-op bias --out build/after`` on the extracted generator and the merged
-extraction of the array (2026-12-20). The tail current is that of one unit's
-tail in the bias bench, with its drain held by both pair halves at VCM.
+These figures come from ``signoff sim -j 3 signoff/integrator1.toml bias --at
+vdd=1.08,1.2,1.32 --at ramp=100n --at held=0`` on the extracted generator
+(2026-12-21). The tail current is that of one unit's tail in the bias bench,
+with its drain held by both pair halves at VCM. The bench's tail is the
+second layout's, 2 fingers of 6 um x 1 um. The first layout's tail, 8
+fingers of 1.5 um, carried about 30 percent more at the same VBP (8.22 to
+11.91 uA, run ``build/after`` of 2026-12-20), because narrow fingers of
+pfet_01v8_lvt have a lower threshold. MD, the generator's copy of the tail,
+has fingers of 3 um and was not redrawn.
 
 .. list-table:: Tail current and generator supply current (bias bench)
    :header-rows: 1
@@ -156,18 +161,20 @@ tail in the bias bench, with its drain held by both pair halves at VCM.
      - Tail at 1.08 / 1.2 / 1.32 V (uA)
      - Generator and tail from VDDB at 1.2 V (uA)
    * - ss
-     - 8.26 / 8.22 / 8.38
-     - 131.5
+     - 6.74 / 6.13 / 6.10
+     - 129.4
    * - tt
-     - 9.51 / 9.61 / 9.83
-     - 154.2
+     - 7.13 / 6.90 / 6.98
+     - 151.5
    * - ff
-     - 11.43 / 11.63 / 11.91
-     - 187.0
+     - 8.25 / 8.20 / 8.36
+     - 183.5
 
 The supply term that review row S1 describes is gone from the tail: the tail
-current moves by 1.5 to 4.2 percent from 1.08 V to 1.32 V, where the first array's
-bench bias lost tail current at 1.08 V. The 8-unit GBW still rises by 6 to 14
+current moves by 10 percent or less from 1.08 V to 1.32 V, where the first
+array's bench bias lost tail current at 1.08 V. With the second layout's
+tail it falls at ss from 1.08 V to 1.32 V, where the first layout's rose by
+1.5 percent, because the wide fingers no longer match MD's. The 8-unit GBW still rises by 6 to 14
 percent from 1.08 V to 1.32 V (see :doc:`soa`). Part of that is the tail
 current's own 1.5 to 4.2 percent; the rest comes from parts of the unit that the
 generator does not set, and was not separated here.

@@ -463,13 +463,17 @@ Findings
        under 40 MHz. Found on the extraction, AC run of the merged netlist
        at 1 MHz.
      - serious
-     - Not fixed. Cc and Rz were chosen for the margin, which leaves the GBW
-       short. The next
-       step is less wiring on VOUT and VG in the unit and fewer devices on
-       VOUT.
-     - ``integrator1:spec:gbw`` (open, 19.0 MHz at ss and 1.08 V) and
-       ``integrator1:spec:phase_margin`` (met); the fourteen attempts in the
-       user guide of the SOA array.
+     - Fixed in part by the array's second layout: the Miller gate off VOUT,
+       fewer and wider fingers, VG and VOUT as narrow buses with wide spaces.
+       With every unit off VOUT holds 4.45 pF and VG 1.83 pF at tt (run
+       ``build/second``, 2026-12-21), still about 6.3 pF in unity feedback.
+       The gate's diffusions left VOUT, but each off unit now hangs its Miller
+       capacitor in series with CMILLER's own capacitance (about 22 fF a
+       unit). The GBW row stays open.
+     - ``integrator1:spec:gbw`` (open, 16.25 MHz at ss and 1.32 V on the
+       second layout) and ``integrator1:spec:phase_margin`` (met, 58.3
+       degrees); the own stretch rows ``offload_vout`` and ``offload_vg``;
+       the attempts of both layouts in the user guide of the SOA array.
    * - R34
      - The one-unit margin needs a nulling resistor that cancels the second
        pole of one unit driving about 7 pF, so Rz is near CL/(Cc gm2) and
@@ -495,11 +499,17 @@ Findings
        percent above gm1/(2 pi Cc) on the schematic (40.9 against 29.9 MHz at
        tt, 1.2 V) and 22 percent on the extraction (36.6 MHz). Less load per
        off unit (R33) would let Cc come down.
+       On the second layout the gate sits between Cc and Rz, Rz is 12 um,
+       and gm1 (Rz + R_gate - 1/gm2) is about 0.5 at ss and 1.08 V. The
+       shelf lies near -7 dB with 8 and 31 units (Bode plot of run
+       ``build/second``), and the 8-unit GBW agrees with gm1/(2 pi Cc) within
+       1.1 percent on the schematic (21.61 against 21.38 MHz at tt, 1.2 V).
      - ``tests/test_soa_benches.py::test_gbw_agrees_with_gm1_over_cc`` and
-       ``tests/test_soa_hand.py::test_gbw_is_gm1_over_cc``, kept as listed
-       misses (xfail); the DC gain agrees with its hand calculation within
-       0.01 dB (``tests/test_soa_hand.py``). ``integrator1:spec:wake`` will
-       show any slow tail once the block is built.
+       ``tests/test_soa_hand.py::test_gbw_is_gm1_over_cc``, listed misses on
+       the first layout, pass on the second; the DC gain agrees with its hand
+       calculation within 0.04 dB (``tests/test_soa_hand.py``).
+       ``integrator1:spec:wake`` will show any slow tail once the block is
+       built.
    * - R35
      - The Miller transmission gate on the VOUT side adds its resistance to
        Rz, and that resistance follows VOUT: 0.56 kOhm at 0.15 V, 3.64 kOhm
@@ -517,10 +527,14 @@ Findings
        beside STAGE1 was also tried (attempts of the user guide) and lost the
        one-unit margin, because a switch at the 0.6 V level of STAGE1 is weak
        at 1.08 V.
+       The second layout moves the gate between Cc and Rz, where it sits at
+       the level of STAGE1, so its resistance no longer follows VOUT. Its
+       resistance still moves with the corner (about 5 kOhm at ss, 1.08 V and
+       a few hundred Ohm at ff, 1.32 V), which Rz of 12 um allows for.
      - The own stretch row ``phase_margin_swing`` of
        ``signoff/integrator1.toml`` (VOUT at 0.15, 0.53 and 0.93 V, 1, 8 and
-       31 units, 1.08 V), met with 60.3 degrees at worst (ff, one unit,
-       0.53 V).
+       31 units, 1.08 V), met with 60.9 degrees at worst on the second layout
+       (ff, one unit, 0.53 V, run ``build/second``).
    * - R36
      - With the switch on the VOUT side, turning a unit off at low VOUT lets
        the pull-down take STAGE1 to 0 V through Rz and the capacitor, so
@@ -563,18 +577,32 @@ Findings
      - The load budget was below what the devices alone put on VOUT and VG:
        about 2.6 pF of devices on VOUT and 0.83 pF of input pair gate on VG.
      - serious
-     - The array's second layout, to a budget per part, with the second
-       stage's gm raised about 1.3 times.
-     - The offload bench's rows per node and ``integrator1:spec:gbw``. Not
-       built yet.
+     - The array's second layout, with the second stage's gm raised about
+       1.15 times (ten tails where there were seven). It misses the budget:
+       VOUT 2.34 pF of devices (1.62 pF of junctions and overlap, the rest
+       the off units' Miller branches) and 2.11 pF of wiring, VG 0.80 and
+       1.03 pF, against 1.4, 0.6, 0.45 and 0.25 pF. The hand model
+       (``scripts/unit_model.py``) shows that 40 MHz needs the 2.7 pF budget
+       and about twice the second stage's gm, and attempt G of the user guide
+       shows that twice the gm by wider devices adds 2.5 pF to VOUT.
+     - The own stretch rows ``offload_vout`` and ``offload_vg`` (missed,
+       listed in ``signoff/pending``), ``integrator1:spec:gbw`` (open) and
+       ``make loads`` with its hand calculation (``tests/test_loads.py``,
+       2.308 against 2.339 pF).
    * - S3
      - The shorted-Miller fault entries took 31 minutes on one core, and the
        phase-margin entry runs only at a release, because a layout fault runs
        on Magic's netlist of 6,556 fingers.
      - minor
      - 1,000 fingers or fewer in the array's second layout, each fault entry
-       timed, and the phase-margin entry back in CI once it fits.
-     - The timed CI run and the faults check. Not built yet.
+       timed, and the phase-margin entry back in CI once it fits. The second
+       layout has 3,804 fingers, not 1,000: review row R7 asks four fingers
+       or more for each power-down switch, so the strip alone holds 28
+       fingers a unit and about 900 for the array. A loop run on Magic's
+       netlist takes about 34 s (tt, 1.2 V, 8 units, one core), so the
+       phase-margin entry, about 2.6 CPU hours, still runs at a release only.
+     - The timed CI run and the faults check (closing note of the session
+       that drew the second layout).
    * - R38
      - With the first plan of the generator (output stack at 8 times its core
        current of about 4 uA), waking 31 units at ss moved VBP up by 222 to
@@ -598,9 +626,10 @@ Findings
        Independent review, and the run ``build/after``.
      - minor
      - None in the generator: the pair's gm at ss follows the constant-gm
-       law. Review row R35's rule is the array's second layout's to hold.
-     - ``phase_margin_swing`` in every sign-off, listed in
-       ``signoff/pending``.
+       law. Fixed by the array's second layout, whose Miller gate no longer
+       follows VOUT (R35).
+     - ``phase_margin_swing`` in every sign-off, met with 60.9 degrees on the
+       second layout (run ``build/second``).
    * - R40
      - A reservoir capacitor on VBP makes the wake worse: 506 to 623 ns with
        30 pF and 503.5 to 631 ns with 100 pF, against 495.5 to 559 ns

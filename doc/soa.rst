@@ -651,12 +651,20 @@ and the sources in fingers of 6 um.
      - 21.98 MHz (16.25 MHz least, at 1.32 V)
      - 58.3 degrees
      - 4.45 and 1.83 pF
+   * - G. As F with sources 1:20 and stage 2 of 8 x 10 um (gm2 about
+       twice), then Cc swept from 12 to 20 um wide at Rz 12 um, ss at 1.08
+       and 1.32 V
+     - 22.5 to 15.8 MHz at Cc 20 um; 28.4 to 19.3 MHz at Cc 16 um
+     - 64.5 degrees at Cc 20 um; 55.3 degrees least over the swing at 16 um
+     - 6.97 and 1.83 pF
 
 Attempts A to C show the shelf again: with Rz of 24 um and the gate's 5 kOhm
 at ss and 1.08 V, gm1 (Rz + R_gate - 1/gm2) is near 1, and the 8-unit
 crossing jumps to 80 to 100 MHz while the margin there falls to 48 degrees.
-Attempt E shows that a larger second stage buys the margin only slowly,
-because its drains add about 0.9 pF to VOUT. The sweep shows the same trade
+Attempts E and G show that a larger second stage buys the margin only
+slowly, because its drains add their own load: twice the gm2 (G) adds 2.5 pF
+to VOUT, and the margin it gives lets Cc shrink only enough to lift the
+least GBW from 16.25 to 19.3 MHz, at twice the second stage's current. The sweep shows the same trade
 as the first layout: below the shelf, every Cc and Rz that keeps 55 degrees
 with one unit at ff leaves the 8-unit GBW at ss under 27 MHz. The GBW row
 stays open with 16.25 MHz least. The hand model below gives the same verdict:
@@ -930,7 +938,7 @@ junctions and gate in C1 and the output node. The gate between Cc and Rz is
      - gm2 x 1.5
      - gm2 x 2
      - gm2 x 3
-   * - 7.04 pF (today), on VOUT
+   * - 7.04 pF (first layout), on VOUT
      - none holds
      - 19.4 MHz
      - 21.3 MHz
