@@ -10,11 +10,11 @@ tail and one pair half, so VBP sets the right tail current at the unit's own
 headroom, also at 1.08 V. The cell sits on its own supply VDDB, so the
 array's off current on VDDA can be measured alone.
 
-On the extracted array, the generator brings the spread of the 8-unit GBW over
-the nine corner and supply points from 3.62 to 1.73, and the least GBW at ss
-from 19.0 MHz to 30.2 MHz. The specification's 40 MHz is still missed
-there. That is the array's load, which the second layout of the array
-addresses (see :doc:`soa`).
+On the first layout of the extracted array, the generator brought the
+spread of the 8-unit GBW over the nine corner and supply points from 3.62 to
+1.73, and the least GBW at ss from 19.0 MHz to 30.2 MHz. On the second layout
+the spread is 1.63. The specification's 40 MHz is still missed, because of
+the off units' load on the array's output (see :doc:`soa`).
 
 Circuit
 -------
@@ -174,10 +174,10 @@ The supply term that review row S1 describes is gone from the tail: the tail
 current moves by 10 percent or less from 1.08 V to 1.32 V, where the first
 array's bench bias lost tail current at 1.08 V. With the second layout's
 tail it falls at ss from 1.08 V to 1.32 V, where the first layout's rose by
-1.5 percent, because the wide fingers no longer match MD's. The 8-unit GBW still rises by 6 to 14
-percent from 1.08 V to 1.32 V (see :doc:`soa`). Part of that is the tail
-current's own 1.5 to 4.2 percent; the rest comes from parts of the unit that the
-generator does not set, and was not separated here.
+1.5 percent, because the wide fingers no longer match MD's. On the first layout the 8-unit GBW rose by 6 to 14
+percent from 1.08 V to 1.32 V. On the second it falls at ss and tt, because
+the Miller gate's resistance, which lifts the loop above the nulling zero,
+is highest at 1.08 V (see :doc:`soa`).
 
 Start-up
 --------
