@@ -657,6 +657,10 @@ and the sources in fingers of 6 um.
      - 22.5 to 15.8 MHz at Cc 20 um; 28.4 to 19.3 MHz at Cc 16 um
      - 64.5 degrees at Cc 20 um; 55.3 degrees least over the swing at 16 um
      - 6.97 and 1.83 pF
+   * - H. As F with the Miller gate at 8 fingers of 4 um a side
+     - 19.1 MHz (16.35 MHz at 1.32 V)
+     - 56.1 degrees
+     - 5.00 and 1.83 pF
 
 Attempts A to C show the shelf again: with Rz of 24 um and the gate's 5 kOhm
 at ss and 1.08 V, gm1 (Rz + R_gate - 1/gm2) is near 1, and the 8-unit
@@ -664,7 +668,9 @@ crossing jumps to 80 to 100 MHz while the margin there falls to 48 degrees.
 Attempts E and G show that a larger second stage buys the margin only
 slowly, because its drains add their own load: twice the gm2 (G) adds 2.5 pF
 to VOUT, and the margin it gives lets Cc shrink only enough to lift the
-least GBW from 16.25 to 19.3 MHz, at twice the second stage's current. The sweep shows the same trade
+least GBW from 16.25 to 19.3 MHz, at twice the second stage's current. Attempt H shows how much of VOUT's load is
+the off units' Miller branches: a gate twice as wide adds its diffusions to
+CMILLER, and VOUT gains 0.55 pF. The sweep shows the same trade
 as the first layout: below the shelf, every Cc and Rz that keeps 55 degrees
 with one unit at ff leaves the 8-unit GBW at ss under 27 MHz. The GBW row
 stays open with 16.25 MHz least. The hand model below gives the same verdict:
