@@ -676,3 +676,101 @@ Findings
      - None yet; the array's second layout, with less load on VOUT and VG, is
        the first lever.
      - ``integrator1:spec:wake``. Not built yet.
+   * - R45
+     - The array's second layout, as first drawn (Miller transmission gate of
+       4 x 4 um a side between Cc and Rz, Cc 20 x 10 um, Rz 12 um), has a
+       lower 8-unit GBW than the first layout at all nine points: 16.25 to
+       26.5 MHz against 30.2 to 52.2 MHz. gm1 at ss is 50 to 53 uS, because
+       the wide tail fingers carry less current at the generator's VBP, and
+       the one-unit margin at ff and 1.32 V keeps only 3.3 degrees, so Cc
+       cannot come down. Independent review of the redraw, run
+       ``build/second``.
+     - serious
+     - Fixed in part. The Miller gate is a PMOS of 8 x 4 um (F of R46), which
+       holds its resistance over the supply and takes 0.2 pF off VOUT; Cc is
+       17.5 x 10 um and Rz 14 um. The least GBW rises to the figure of the
+       user guide's measured table, still under 40 MHz and under the first
+       layout's shelf-lifted figures. The tail current was not restored
+       (MD's fingers are 3 um, the tail's 6 um).
+     - ``integrator1:spec:gbw`` (open) and the runs ``build/second`` and
+       ``build/third`` of the SOA array's user guide.
+   * - R46
+     - With the transmission gate between Cc and Rz, the 8-unit crossing at
+       ss and 1.08 V still sits on a shelf: the loop gain stays between -0.3
+       and -3.1 dB from 24 to 100 MHz, flattest at -1.9 dB (0.80), and the
+       GBW there (22.0 MHz) is 35 percent above that at 1.32 V (16.2 MHz)
+       only because the gate's resistance is 6.28 kOhm at 1.08 V and
+       1.16 kOhm at 1.32 V. The gate's NMOS half gives 3.9 of its 154 uS at
+       ss and 1.08 V. Independent review of the redraw.
+     - serious
+     - The gate is a PMOS alone, 8 fingers of 4 um, whose resistance follows
+       the level of STAGE1 and not the supply. The loop gain at ss, 1.08 V
+       and 8 units falls steadily past the crossing (-1.8, -3.5 and -4.9 dB
+       at 32, 56 and 100 MHz with Cc 17 um and Rz 14 um in the sweep of
+       attempt I), and the GBW at ss is the same within 7 percent over the
+       supply.
+     - The Bode plot and the measured table of the SOA array's user guide.
+   * - R47
+     - Each off unit's floating Miller capacitor loads VOUT with about 41 fF
+       (CMILLER follows VOUT with an AC ratio of 0.915), about 1.3 pF of the
+       4.60 pF on VOUT at ss and 1.08 V. CMILLER couples 11.3 fF to ZERO,
+       10.1 fF to VSS and 4.1 fF to STAGE1, all AC ground in an off unit.
+       Independent review, offload bench with U0_0's CMILLER printed.
+     - serious
+     - Fixed in part: the gate's NMOS half is gone, which takes its
+       diffusion and overlap off CMILLER (VOUT 4.24 pF at tt, against
+       4.45 pF). Routing ZERO away from CMILLER (the strip's tracks and their
+       runs over the resistor lie side by side) is not done.
+     - The own stretch row ``offload_vout`` and ``make loads`` with its hand
+       calculation of the Miller branches (``tests/test_loads.py``).
+   * - R48
+     - The DC gain falls 12 to 19 dB at the ends of the output swing: 41.4 dB
+       at VOUT 0.93 V and 47.8 dB at 0.15 V (ss, 1.08 V), 37.6 dB at 0.93 V
+       (ff, 1.08 V). At ss, 1.08 V and 0.93 V the stage-2 source has 150.5 mV
+       of VSD against a Vdsat of 148 mV; at 0.15 V the stage-2 NMOS has
+       151 mV against 100 mV. Independent review. The first layout fell to
+       34 to 47 dB at the same levels.
+     - serious
+     - None in this layout. The own stretch row ``dc_gain_swing`` (50 dB at
+       VOUT 0.15, 0.53 and 0.93 V, 1.08 V) prints it. A wider stage-2 source
+       (Vdsat near 0.1 V) costs VOUT load; a narrower swing must show its SQNR
+       cost through the methodology.
+     - ``dc_gain_swing`` in every sign-off, listed in ``signoff/pending``.
+   * - R49
+     - Mismatch breaks the current sharing between units. On the schematic at
+       tt and 1.2 V with 4 samples the DC gain is 49.9 to 52.0 dB with 8 units
+       (56.1 dB without mismatch), STAGE1 spreads from 0.441 to 0.687 V over
+       the units of one sample and their stage-2 currents from about 4 to
+       342 uA, against 80 uA. The load mirror's 1 um^2 a side gives 7.7 mV of
+       the 8.6 mV offset sigma of a unit, and 16.6 times that moves STAGE1 by
+       143 mV sigma. Independent review, ``signoff sim --schematic
+       --samples 4``.
+     - serious
+     - None yet. The first layout shared the load mirror, with a smaller
+       gm2. A larger load mirror at the second stage's current density, or
+       the on units' STAGE1 nodes joined, must come with a loop row with
+       mismatch samples on Magic's netlist (R32).
+     - Not covered by a row. Pending row
+       ``plan:review:integrator1/unit_sharing``.
+   * - R50
+     - Units that wake beside running ones settle with a slow tail: at ss and
+       1.08 V, 23 units waking beside 8 keep VOUT more than 1 mV off its twin
+       for 631 ns, because their STAGE1 and CMILLER climb from about 0.1 V to
+       0.6 V with a time constant near 146 ns. After a long rest CMILLER sits
+       at 0.099 V and swings to -0.416 V or 1.297 V when VOUT moves through
+       the swing (R36 asks -0.2 V or above). Independent review, inverting
+       amplifier of 20 kOhm and 20 kOhm.
+     - minor
+     - A weak keeper that holds CMILLER near the level of STAGE1 while the
+       unit is off, with R x Cc above the signal band. Not built.
+     - The wake bench with partial wakes, in the integrator's issue. Pending
+       rows ``plan:review:integrator1/cmiller_off_level`` and
+       ``plan:review:integrator1/wake_history``.
+   * - R51
+     - The VBP kick when 31 units wake at ss and 1.08 V is 152.6 mV, back
+       within 1 mV after 218.8 ns, against 93.4 mV and 209 ns on the first
+       layout, because the stage-2 source's gate area grew from 96 to
+       132 um^2. Independent review, kick bench.
+     - minor
+     - Carried into the wake budget of the integrator.
+     - ``benches/kick.sp`` and ``integrator1:spec:wake``. Not built yet.

@@ -122,9 +122,9 @@ def test_strip_keeps_the_library_switches_but_the_miller_ones():
     switches = {switch.name: switch for switch in SOA_UNIT.strip.switches}
     library = {switch.name: switch for switch in CELLS["strip_soa_unit"].switches}
 
-    assert set(switches) == set(library) - {"MILLER"} | {"MILLER_N", "MILLER_P"}
+    assert set(switches) == set(library) - {"MILLER"} | {"MILLER_P"}
     assert all(switches[name] == library[name] for name in set(library) - {"MILLER"})
-    assert (switches["MILLER_N"].terminals, switches["MILLER_N"].enable) == (("CMILLER", "ZERO"), "EN")
+    assert (switches["MILLER_P"].device, switches["MILLER_P"].fingers) == ("pfet_01v8_lvt", 8)
     assert (switches["MILLER_P"].terminals, switches["MILLER_P"].enable) == (("CMILLER", "ZERO"), "ENB")
 
 

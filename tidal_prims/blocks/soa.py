@@ -438,8 +438,7 @@ UNIT_STRIP = Strip("soa_strip", (
     Switch("PULL_UP", P, 0.42, 4, 1.0, ("PGATE", "VDDA"), "EN"),
     Switch("PULL_MIRROR", N, 0.42, 4, 0.35, ("MIRROR", "VSS"), "ENB"),
     Switch("PULL_STAGE1", N, 0.42, 4, 0.35, ("STAGE1", "VSS"), "ENB"),
-    Switch("MILLER_N", N, 4.0, 4, 0.35, ("CMILLER", "ZERO"), "EN"),
-    Switch("MILLER_P", P, 4.0, 4, 0.35, ("CMILLER", "ZERO"), "ENB"),
+    Switch("MILLER_P", P, 4.0, 8, 0.35, ("CMILLER", "ZERO"), "ENB"),
 ))
 
 SOA_UNIT = SoaUnit(
@@ -448,10 +447,10 @@ SOA_UNIT = SoaUnit(
     load=Mirror("soa_load", N, 0.5, 0.5, 4, (1, 1)),
     sources=Mirror("soa_sources", P, 6.0, 1.0, 2, (1, 10), diode=False),
     stage2=Fingers(5.0, 0.5, 8),
-    cc_w=20.0,
+    cc_w=17.5,
     cc_l=10.0,
     rz_kind="res_high_po_0p69",
-    rz_l=12.0,
+    rz_l=14.0,
     strip=UNIT_STRIP,
 )
 

@@ -199,12 +199,12 @@ def op_devices(unit):
         "tail": ("xsources.xm0_0", "p", sources.fingers * sources.ratios[0]),
         "source2": ("xsources.xm1_0", "p", sources.fingers * sources.ratios[1]),
         "stage2": ("xmstage2_0", "n", unit.stage2.fingers),
-        "miller": ("xstrip.xmiller_n_0", "n", miller_fingers(unit)),
+        "miller": ("xstrip.xmiller_p_0", "p", miller_fingers(unit)),
     }
 
 
 def miller_fingers(unit):
-    return next(switch.fingers for switch in unit.strip.switches if switch.name == "MILLER_N")
+    return next(switch.fingers for switch in unit.strip.switches if switch.name == "MILLER_P")
 
 
 def op_deck(setup, corner, vdd, r_nom):
