@@ -463,15 +463,15 @@ Findings
        under 40 MHz. Found on the extraction, AC run of the merged netlist
        at 1 MHz.
      - serious
-     - Fixed in part by the array's second layout: the Miller gate off VOUT,
-       fewer and wider fingers, VG and VOUT as narrow buses with wide spaces.
-       With every unit off VOUT holds 4.45 pF and VG 1.83 pF at tt (run
-       ``build/second``, 2026-12-21), still about 6.3 pF in unity feedback.
-       The gate's diffusions left VOUT, but each off unit now hangs its Miller
-       capacitor in series with CMILLER's own capacitance (about 22 fF a
-       unit). The GBW row stays open.
-     - ``integrator1:spec:gbw`` (open, 16.25 MHz at ss and 1.32 V on the
-       second layout) and ``integrator1:spec:phase_margin`` (met, 58.3
+     - Fixed in part by the array's second layout: the Miller switch off
+       VOUT, fewer and wider fingers, VG and VOUT as narrow buses with wide
+       spaces. With every unit off VOUT holds 4.20 pF and VG 1.82 pF at tt
+       (run ``build/third``, 2026-12-21), still about 6 pF in unity feedback.
+       The switch's diffusions left VOUT, but each off unit now hangs its
+       Miller capacitor in series with CMILLER's own capacitance (R47). The
+       GBW row stays open.
+     - ``integrator1:spec:gbw`` (open, 21.09 MHz at ss and 1.2 V on the
+       second layout) and ``integrator1:spec:phase_margin`` (met, 57.8
        degrees); the own stretch rows ``offload_vout`` and ``offload_vg``;
        the attempts of both layouts in the user guide of the SOA array.
    * - R34
@@ -499,11 +499,12 @@ Findings
        percent above gm1/(2 pi Cc) on the schematic (40.9 against 29.9 MHz at
        tt, 1.2 V) and 22 percent on the extraction (36.6 MHz). Less load per
        off unit (R33) would let Cc come down.
-       On the second layout the gate sits between Cc and Rz, Rz is 12 um,
-       and gm1 (Rz + R_gate - 1/gm2) is about 0.5 at ss and 1.08 V. The
-       shelf lies near -7 dB with 8 and 31 units (Bode plot of run
-       ``build/second``), and the 8-unit GBW agrees with gm1/(2 pi Cc) within
-       1.1 percent on the schematic (21.61 against 21.38 MHz at tt, 1.2 V).
+       On the second layout a PMOS switch sits between Cc and Rz and Rz is
+       14 um. The shelf lies near -5 dB with 8 and 31 units at tt and ff
+       (Bode plot of run ``build/third``), the loop gain at ss keeps falling
+       past the crossing (R46), and the 8-unit GBW agrees with gm1/(2 pi Cc)
+       within 4 percent on the schematic (25.36 against 24.40 MHz at tt,
+       1.2 V).
      - ``tests/test_soa_benches.py::test_gbw_agrees_with_gm1_over_cc`` and
        ``tests/test_soa_hand.py::test_gbw_is_gm1_over_cc``, listed misses on
        the first layout, pass on the second; the DC gain agrees with its hand
@@ -527,14 +528,14 @@ Findings
        beside STAGE1 was also tried (attempts of the user guide) and lost the
        one-unit margin, because a switch at the 0.6 V level of STAGE1 is weak
        at 1.08 V.
-       The second layout moves the gate between Cc and Rz, where it sits at
-       the level of STAGE1, so its resistance no longer follows VOUT. Its
-       resistance still moves with the corner (about 5 kOhm at ss, 1.08 V and
-       a few hundred Ohm at ff, 1.32 V), which Rz of 12 um allows for.
+       The second layout moves the switch between Cc and Rz, where it sits
+       at the level of STAGE1, so its resistance no longer follows VOUT, and
+       makes it a PMOS alone, whose gate at VSS keeps its resistance off the
+       supply (R46).
      - The own stretch row ``phase_margin_swing`` of
        ``signoff/integrator1.toml`` (VOUT at 0.15, 0.53 and 0.93 V, 1, 8 and
-       31 units, 1.08 V), met with 60.9 degrees at worst on the second layout
-       (ff, one unit, 0.53 V, run ``build/second``).
+       31 units, 1.08 V), met with 57.7 degrees at worst on the second layout
+       (ff, one unit, 0.53 V, run ``build/third``).
    * - R36
      - With the switch on the VOUT side, turning a unit off at low VOUT lets
        the pull-down take STAGE1 to 0 V through Rz and the capacitor, so
@@ -579,16 +580,16 @@ Findings
      - serious
      - The array's second layout, with the second stage's gm raised about
        1.15 times (ten tails where there were seven). It misses the budget:
-       VOUT 2.34 pF of devices (1.62 pF of junctions and overlap, the rest
-       the off units' Miller branches) and 2.11 pF of wiring, VG 0.80 and
-       1.03 pF, against 1.4, 0.6, 0.45 and 0.25 pF. The hand model
+       VOUT 2.16 pF of devices (about 1.6 pF of junctions and overlap, the
+       rest the off units' Miller branches) and 2.03 pF of wiring, VG 0.80
+       and 1.02 pF, against 1.4, 0.6, 0.45 and 0.25 pF. The hand model
        (``scripts/unit_model.py``) shows that 40 MHz needs the 2.7 pF budget
        and about twice the second stage's gm, and attempt G of the user guide
        shows that twice the gm by wider devices adds 2.5 pF to VOUT.
      - The own stretch rows ``offload_vout`` and ``offload_vg`` (missed,
        listed in ``signoff/pending``), ``integrator1:spec:gbw`` (open) and
        ``make loads`` with its hand calculation (``tests/test_loads.py``,
-       2.308 against 2.339 pF).
+       2.087 against 2.163 pF).
    * - S3
      - The shorted-Miller fault entries took 31 minutes on one core, and the
        phase-margin entry runs only at a release, because a layout fault runs
@@ -628,8 +629,8 @@ Findings
      - None in the generator: the pair's gm at ss follows the constant-gm
        law. Fixed by the array's second layout, whose Miller gate no longer
        follows VOUT (R35).
-     - ``phase_margin_swing`` in every sign-off, met with 60.9 degrees on the
-       second layout (run ``build/second``).
+     - ``phase_margin_swing`` in every sign-off, met with 57.7 degrees on the
+       second layout (run ``build/third``).
    * - R40
      - A reservoir capacitor on VBP makes the wake worse: 506 to 623 ns with
        30 pF and 503.5 to 631 ns with 100 pF, against 495.5 to 559 ns
@@ -688,9 +689,9 @@ Findings
      - serious
      - Fixed in part. The Miller gate is a PMOS of 8 x 4 um (F of R46), which
        holds its resistance over the supply and takes 0.2 pF off VOUT; Cc is
-       17.5 x 10 um and Rz 14 um. The least GBW rises to the figure of the
-       user guide's measured table, still under 40 MHz and under the first
-       layout's shelf-lifted figures. The tail current was not restored
+       17.5 x 10 um and Rz 14 um. The least GBW rises from 16.25 to
+       21.09 MHz (run ``build/third``), still under 40 MHz and under the
+       first layout's shelf-lifted figures. The tail current was not restored
        (MD's fingers are 3 um, the tail's 6 um).
      - ``integrator1:spec:gbw`` (open) and the runs ``build/second`` and
        ``build/third`` of the SOA array's user guide.
@@ -718,8 +719,8 @@ Findings
        Independent review, offload bench with U0_0's CMILLER printed.
      - serious
      - Fixed in part: the gate's NMOS half is gone, which takes its
-       diffusion and overlap off CMILLER (VOUT 4.24 pF at tt, against
-       4.45 pF). Routing ZERO away from CMILLER (the strip's tracks and their
+       diffusion and overlap off CMILLER (VOUT 4.20 pF at tt in run
+       ``build/third``, against 4.45 pF). Routing ZERO away from CMILLER (the strip's tracks and their
        runs over the resistor lie side by side) is not done.
      - The own stretch row ``offload_vout`` and ``make loads`` with its hand
        calculation of the Miller branches (``tests/test_loads.py``).

@@ -8,8 +8,8 @@ turns off by pulling every gate, and bit k of the 5-bit array turns on 2^k
 units. Both cells pass DRC, LVS and extraction. This page describes the
 array's second layout. On the extracted array the DC gain, the phase margin
 over all 279 points and over the output swing, and the off current meet the
-specification. The GBW with 8 units misses it at every point (16.25 MHz least,
-at ss and 1.32 V, against 40 MHz), because the 30 off units still load the
+specification. The GBW with 8 units misses it at every point (21.09 MHz least,
+at ss and 1.2 V, against 40 MHz), because the 30 off units still load the
 output with about 6 pF in unity feedback. The sections below give the sizing,
 the measured figures, the attempts of both layouts and the hand model that
 bounds what the unit can reach.
@@ -20,7 +20,7 @@ Unit
 .. figure:: cells/soa_unit.png
    :width: 90%
 
-   soa_unit, 74.52 um x 45.62 um
+   soa_unit, 72.02 um x 45.62 um
 
 ``SoaUnit`` in ``tidal_prims/blocks/soa.py`` is built from the library's
 primitives. The PMOS common-centroid pair takes VG on side A and VCM on side
@@ -30,8 +30,8 @@ branch 0 and the second stage's source in branch 1. The NMOS second stage
 drives VOUT from STAGE1.
 
 The Miller branch runs from VOUT through the MIM capacitor (top plate on
-VOUT, bottom plate on CMILLER), then through the Miller switch, a transmission
-gate in the unit's strip, to ZERO, and through the res_high_po nulling
+VOUT, bottom plate on CMILLER), then through the Miller switch, a PMOS in the
+unit's strip, to ZERO, and through the res_high_po nulling
 resistor to STAGE1. The gate sits between the capacitor and the resistor, at
 the DC level of STAGE1, so its resistance does not follow VOUT through the
 swing (review row R35). An off unit leaves on VOUT the capacitor in series
@@ -51,12 +51,12 @@ fingers and the two dummies written here as one line each:
    XSOURCES PGATE TAIL VOUT VDDA soa_sources
    XMSTAGE2 VOUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=8
    XMSTAGE2DUMMY VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=2
-   XCC VOUT CMILLER sky130_fd_pr__cap_mim_m3_1 W=20 L=10
-   XRZ ZERO STAGE1 VSS sky130_fd_pr__res_high_po_0p69 l=12
+   XCC VOUT CMILLER sky130_fd_pr__cap_mim_m3_1 W=17.5 L=10
+   XRZ ZERO STAGE1 VSS sky130_fd_pr__res_high_po_0p69 l=14
    XSTRIP PGATE VBP MIRROR STAGE1 CMILLER ZERO EN ENB VDDA VSS soa_strip
    .ends
 
-.. list-table:: Switches of soa_strip (L of 0.35 um for NMOS, 1 um for PMOS that hold VDDA, 0.35 um for the Miller gate)
+.. list-table:: Switches of soa_strip (L of 0.35 um for NMOS, 1 um for PMOS that hold VDDA, 0.35 um for the Miller switch)
    :header-rows: 1
 
    * - Switch
@@ -75,10 +75,10 @@ fingers and the two dummies written here as one line each:
      - NMOS, 4 x 0.42 um each
      - MIRROR or STAGE1, VSS
      - ENB
-   * - MILLER_N, MILLER_P
-     - NMOS and PMOS, 4 x 4 um each
+   * - MILLER_P
+     - PMOS, 8 x 4 um
      - CMILLER, ZERO
-     - EN, ENB
+     - ENB
 
 .. list-table:: Ports of ``.subckt soa_unit VCM VG VOUT VBP EN ENB VDDA VSS``
    :header-rows: 1
@@ -128,19 +128,20 @@ fingers and the two dummies written here as one line each:
      - NMOS, 8 fingers of 5 um x 0.5 um
      - the current density of the load, so that STAGE1 sits at MIRROR
    * - Miller capacitor
-     - cap_mim_m3_1, 20 um x 10 um
-     - the least that keeps 55 degrees with one unit at ff and 1.32 V with
+     - cap_mim_m3_1, 17.5 um x 10 um
+     - keeps 55 degrees with one unit at every corner and supply with about
        3 degrees to spare
    * - nulling resistor
-     - res_high_po_0p69, 12 um
-     - keeps gm1 (Rz + R_gate - 1/gm2) near 0.5 at ss and 1.08 V, where the
-       gate's resistance is highest, so the loop has no shelf near 0 dB
-       (review rows R34 and R35)
+     - res_high_po_0p69, 14 um
+     - with the switch, lifts the one-unit phase while the 8-unit loop gain
+       keeps falling past its crossing at ss (review rows R34 and R35)
    * - switch strip
      - soa_strip: the switches of the library's strip_soa_unit, with the
-       Miller switch replaced by a transmission gate of 4 fingers of 4 um x
-       0.35 um a side between CMILLER and ZERO
-     - closes the Miller branch at the level of STAGE1 at every corner
+       Miller switch replaced by a PMOS of 8 fingers of 4 um x 0.35 um
+       between CMILLER and ZERO
+     - closes the Miller branch at the level of STAGE1, about 0.6 V, where a
+       PMOS with its gate at VSS conducts at every supply and an NMOS at
+       1.08 V barely does
 
 Every PMOS that holds VDDA on its source while the unit is off (the sources,
 the pull-up and the PMOS of the pass switch) has L of 1 um, as review row R1
@@ -187,14 +188,17 @@ Second layout
 
 The second layout keeps the topology and the pair and changes four things.
 
-- The Miller gate moved from VOUT to between Cc and Rz. Its resistance then
-  follows the level of STAGE1, which is fixed, and not VOUT: 4 fingers of
-  4 um a side give about 5 kOhm at ss and 1.08 V (STAGE1 near 0.60 V) and a
-  few hundred Ohm at ff and 1.32 V. The margin over the swing no longer
-  depends on the gate (phase_margin_swing 60.9 degrees least, against 48.2 on
-  the first layout on the generator).
+- The Miller switch moved from VOUT to between Cc and Rz, and is a PMOS of 8
+  fingers of 4 um. Its resistance follows the level of STAGE1 (near 0.6 V at
+  ss), which moves little with VOUT, and not the supply, because its gate
+  sits at VSS. A transmission gate there (attempts D to F) took most of its
+  conductance from the PMOS at 1.08 V and from the NMOS at 1.32 V, so its
+  resistance fell from 6.3 to 1.2 kOhm at ss between the two supplies and
+  the GBW followed it (review row R46). The margin over the swing no longer
+  depends on the switch (phase_margin_swing 57.7 degrees least, against 48.2
+  on the first layout on the generator).
 - Fewer and wider fingers: the sources in 2 fingers of 6 um a unit, the
-  second stage in 8 fingers of 5 um, the gate in 4 of 4 um. Magic's netlist of
+  second stage in 8 fingers of 5 um, the switch in 8 of 4 um. Magic's netlist of
   the array holds 3,804 fingers (6,556 before), and the unit's VOUT tracks
   are shorter. Wide fingers of pfet_01v8_lvt leak much less per micron than
   fingers of 1.5 um (4.7 nA for the 120 um second-stage source at ff and
@@ -204,14 +208,13 @@ The second layout keeps the topology and the pair and changes four things.
   at tt and 1.2 V (about 10.5 uA before), and gm1 at 54.9 uS (72.7 uS).
 - VG and VOUT are buses of 0.4 um with 3 um to their neighbours, in the unit
   and in the array's spines, and VG no longer runs beside VCM.
-- Rz is half as long, so gm1 (Rz + R_gate - 1/gm2) stays near 0.5 at ss and
-  1.08 V, where the gate's resistance is highest, and Cc is 20 x 10 um.
+- Rz is 14 um (24 um before) and Cc 17.5 x 10 um.
 
-With every unit off, VOUT carries 4.45 pF and VG 1.83 pF at tt (5.09 and
-1.95 pF on the first layout). The GBW with 8 units now follows gm1/Cc within
-1 percent on the schematic, and no crossing rides the shelf of review row
-R34. The GBW at ss is 16.3 to 22.0 MHz. It is lowest at 1.32 V, where the
-gate's resistance is least and the nulling zero lifts the loop the least. A
+With every unit off, VOUT carries 4.20 pF and VG 1.82 pF at tt (5.09 and
+1.95 pF on the first layout). The GBW with 8 units follows gm1/Cc within 4
+percent on the schematic (25.36 against 24.40 MHz), and the 8-unit loop gain
+keeps falling past its crossing at ss, so no crossing rides the shelf of
+review row R34. The GBW at ss is 21.1 to 22.7 MHz over the supplies. A
 halved input pair (8 fingers a side) took 0.6 pF off VG but left the tail
 0.12 V of VSD at ss and 1.08 V, so the pair stays at 16 fingers a side. The
 attempts and the hand model below show that the GBW needs the off units' load
@@ -274,8 +277,8 @@ feedback into 1 pF with every off unit in place. Its probe holds VOUT at
 project's own stretch row ``phase_margin_swing`` moves VOUT to 0.15, 0.53 and
 0.93 V at 1.08 V. The leak bench holds VOUT and VG at 0.4 V with every unit
 off. The op bench shares the supply current over the 8 units on. The figures
-below come from ``signoff sim -j 7 signoff/integrator1.toml loop leak op
-offload --out build/second`` on 2026-12-21, on the merged extraction of the
+below come from ``signoff sim -j 6 signoff/integrator1.toml loop leak op
+offload --out build/third`` on 2026-12-21, on the merged extraction of the
 array's second layout and the extraction of the generator. Each range runs
 over the unit counts of the row (1 to 31 for the phase margin, 1, 8 and 31
 for the DC gain, 8 for the GBW).
@@ -295,17 +298,22 @@ for the DC gain, 8 for the GBW).
      - 56.66 / 57.35 / 55.31 dB
    * - gbw (40 MHz or more)
      - tt / ss / ff
-     - **21.98** / **21.98** / **26.53** MHz
-     - **20.58** / **18.08** / **26.02** MHz
-     - **20.37** / **16.25** / **26.51** MHz
+     - **24.29** / **21.81** / **30.25** MHz
+     - **24.00** / **21.09** / **30.77** MHz
+     - **25.08** / **22.68** / **32.02** MHz
    * - phase_margin, least (55 degrees or more)
      - tt / ss / ff
-     - 67.3 / 76.5 / 61.4 degrees
-     - 64.4 / 72.3 / 59.3 degrees
-     - 62.4 / 67.0 / 58.3 degrees
+     - 62.9 / 70.1 / 58.1 degrees
+     - 62.5 / 69.5 / 57.8 degrees
+     - 63.0 / 70.7 / 57.8 degrees
    * - phase_margin_swing, own stretch, least (55 degrees or more)
      - tt / ss / ff
-     - 66.8 / 76.1 / 60.9 degrees
+     - 62.4 / 69.7 / 57.7 degrees
+     -
+     -
+   * - dc_gain_swing, own stretch, least (50 dB or more)
+     - tt / ss / ff
+     - **40.2** / **41.4** / **37.6** dB
      -
      -
    * - array_off_current (1 uA or less)
@@ -316,25 +324,30 @@ for the DC gain, 8 for the GBW).
    * - unit_current, stretch (40 uA or less)
      - tt / ss / ff
      - 87.2 / 88.7 / 97.5 uA
-     - 82.3 / 75.2 / 95.9 uA
-     - 82.8 / 74.0 / 97.4 uA
+     - 82.4 / 75.3 / 95.9 uA
+     - 82.8 / 73.9 / 97.4 uA
    * - offload_vout and offload_vg, own stretch (2.0 and 0.7 pF or less)
      - tt / ss / ff
      -
-     - 4.45 and 1.83 / 4.55 and 1.85 / 4.35 and 1.81 pF
+     - 4.20 and 1.82 / 4.33 and 1.84 / 4.06 and 1.80 pF
      -
 
-The least phase margin is 58.3 degrees with one unit at ff and 1.32 V, and
-the swing row holds 60.9 degrees at ff, 1.08 V and VOUT at 0.53 V. The GBW
+The least phase margin is 57.8 degrees with one unit at ff and 1.2 V, and
+the swing row holds 57.7 degrees at ff, 1.08 V and VOUT at 0.53 V. The GBW
 misses at every point. The spread of the 8-unit GBW over the nine points is
-1.63 (``scripts/spread.py build/second/spec/values.csv``). The off current is
-0.19 uA at ff and 1.32 V, under the plan's own line of 0.5 uA.
+1.52 (``scripts/spread.py build/third/spec/values.csv``). The off current is
+0.19 uA at ff and 1.32 V, under the plan's own line of 0.5 uA. The DC gain
+falls to 37.6 to 47.8 dB with VOUT at 0.15 or 0.93 V, where the second stage
+or its source leaves saturation (review row R48). The own stretch row
+``dc_gain_swing`` was added for it after this run, and its figures are the
+DC gains of the run's swing points. The first layout fell to 34 to 47 dB
+there.
 
 First and second layout
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Both on the extracted generator: the first layout in run ``build/after``
-(2026-12-20, at commit 981027e), the second in run ``build/second``.
+(2026-12-20, at commit 981027e), the second in run ``build/third``.
 
 .. list-table::
    :header-rows: 1
@@ -344,25 +357,28 @@ Both on the extracted generator: the first layout in run ``build/after``
      - Second layout
    * - unit, array
      - 88.62 x 39.12 um, 777.13 x 188.48 um
-     - 74.52 x 45.62 um, 678.33 x 214.48 um
+     - 72.02 x 45.62 um, 658.33 x 214.48 um
    * - fingers in Magic's netlist of the array
      - 6,556
      - 3,804
    * - VOUT and VG with every unit off, tt
      - 5.09 and 1.95 pF
-     - 4.45 and 1.83 pF
+     - 4.20 and 1.82 pF
    * - dc_gain, least
      - 52.96 dB
      - 53.37 dB
    * - gbw, least (ss)
      - 30.2 MHz (1.2 V), on the shelf of review row R34
-     - 16.25 MHz (1.32 V), no shelf
+     - 21.09 MHz (1.2 V), loop gain falling past the crossing
+   * - gbw, tt at 1.08 / 1.2 / 1.32 V
+     - 37.8 / 38.7 / 41.3 MHz
+     - 24.3 / 24.0 / 25.1 MHz
    * - phase_margin, least
      - 57.0 degrees
-     - 58.3 degrees
+     - 57.8 degrees
    * - phase_margin_swing, least
      - **48.2** degrees (ss, 1.08 V, 31 units, VOUT 0.53 V)
-     - 60.9 degrees
+     - 57.7 degrees
    * - array_off_current, ff and 1.32 V
      - 0.49 uA
      - 0.19 uA
@@ -370,10 +386,13 @@ Both on the extracted generator: the first layout in run ``build/after``
      - 83.8 uA
      - 82.3 uA
 
-The first layout's GBW came from the nulling zero's shelf, with 8 units the
+The first layout's GBW came from the nulling zero's shelf. With 8 units the
 crossing sat where the loop gain ran flat near 0 dB, and the same shelf took
-the margin to 48.2 degrees in mid-swing. The second layout trades that
-figure for a loop whose crossing follows gm1/Cc at every point.
+the margin to 48.2 degrees in mid-swing. The second layout's GBW is lower
+at every point, by 30 percent at ss and 38 percent at tt, and its crossing
+follows gm1/Cc within 4 percent. Part of the loss is gm1: the wide tail
+fingers carry about 25 percent less current at the generator's VBP
+(review row R45).
 
 Before and after the generator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -445,8 +464,8 @@ every unit off and the generator running, drives each node in turn with an
 AC source at 1 MHz while the other is held, and prints the capacitance of
 each to AC ground. The project's own stretch rows ``offload_vout`` (2.0 pF or
 less) and ``offload_vg`` (0.7 pF or less) hold the budget of the array's
-second layout. They miss with 4.45 pF and 1.83 pF at tt (4.55 and 1.85 pF at
-ss, 4.35 and 1.81 pF at ff; run ``build/second``, 2026-12-21). The first
+second layout. They miss with 4.20 pF and 1.82 pF at tt (4.33 and 1.84 pF at
+ss, 4.06 and 1.80 pF at ff; run ``build/third``, 2026-12-21). The first
 layout gave 5.09 and 1.95 pF at tt.
 
 ``make loads`` splits each node by where its load comes from, with the
@@ -472,11 +491,11 @@ wiring on VOUT, and 0.45 pF of devices and 0.25 pF of wiring on VG.
    * - VOUT, devices (with the Miller branches of the off units)
      - 1.4
      - 1.88
-     - 2.34
+     - 2.16
    * - VOUT, wiring to held and floating nets
      - 0.6
      - 3.21
-     - 2.11
+     - 2.03
    * - VG, devices
      - 0.45
      - 0.80
@@ -484,19 +503,20 @@ wiring on VOUT, and 0.45 pF of devices and 0.25 pF of wiring on VG.
    * - VG, wiring
      - 0.25
      - 1.15
-     - 1.03
+     - 1.02
 
 The second layout moved load from wiring to devices on VOUT. With the
 Miller gate between Cc and Rz, each off unit hangs its capacitor in series
-with CMILLER's own capacitance (the gate's diffusions and overlaps and about
-20 fF of wiring) on VOUT, about 22 fF a unit, where the first layout hung the
-gate's diffusions and their wiring. The second stage and its source carry
+with CMILLER's own capacitance (the switch's diffusions and overlaps and
+about 20 fF of wiring) on VOUT, where the first layout hung the gate's
+diffusions and their wiring. CMILLER follows VOUT closely in an off unit, so
+the branch loads VOUT with about CMILLER's own capacitance (review row R47). The second stage and its source carry
 1.62 pF of junctions and overlap. The devices on VOUT agree with a hand
 calculation from the drawn junction areas and perimeters of Magic's netlist
 and the kit's CJ, CJSW, CJSWG and CGDO at their reverse bias, plus each off
 unit's Miller capacitor (from its drawn sides and the kit's capacitance per
-area) in series with its CMILLER's wiring and diffusions (2.308 pF against
-2.339 pF, ``tests/test_loads.py``, which allows 15 percent; 1.950 against
+area) in series with its CMILLER's wiring and diffusions (2.087 pF against
+2.163 pF, ``tests/test_loads.py``, which allows 15 percent; 1.950 against
 1.882 pF on the first layout, whose Miller gate sat on VOUT). No hand calculation of VG
 is given, because an off pair's gate sees a channel that is neither on nor
 cleanly off.
@@ -608,9 +628,10 @@ units (VOUT at VCM), with the offload bench at tt (a scratch script, not in
 the repository). The Cc and Rz sweep ran the loop deck of those runs in
 ngspice on the merged netlist with the MIM width and the resistor length
 changed, at ss, 1.08 V with 1, 8 and 31 units and VOUT at 0.4 and 0.53 V, and
-at ff, 1.08 and 1.32 V with one unit and VOUT at 0.15, 0.4 and 0.93 V. All
-attempts A to F have the Miller gate of 4 x 4 um a side between Cc and Rz
-and the sources in fingers of 6 um.
+at ff, 1.08 and 1.32 V with one unit and VOUT at 0.15, 0.4 and 0.93 V. The
+attempts A to H have a Miller transmission gate of 4 x 4 um a side (8 x 4 um
+in H) between Cc and Rz, I and J a PMOS switch of 8 x 4 um, and all have the
+sources in fingers of 6 um.
 
 .. list-table::
    :header-rows: 1
@@ -646,8 +667,9 @@ and the sources in fingers of 6 um.
      - 19.4 to 26.6 MHz below the shelf; 65 to 90 MHz at Rz of 18 um or more
      - 51.5 to 62.8 degrees least over the swing
      -
-   * - F. Chosen: as D with Cc 20 x 10 um and Rz 12 um (315 points and the
-       swing row, run ``build/second``)
+   * - F. First choice: as D with Cc 20 x 10 um and Rz 12 um (315 points
+       and the swing row, run ``build/second``), reviewed (review rows R45 to
+       R47)
      - 21.98 MHz (16.25 MHz least, at 1.32 V)
      - 58.3 degrees
      - 4.45 and 1.83 pF
@@ -661,6 +683,18 @@ and the sources in fingers of 6 um.
      - 19.1 MHz (16.35 MHz at 1.32 V)
      - 56.1 degrees
      - 5.00 and 1.83 pF
+   * - I. As F with the gate's NMOS half removed and its PMOS at 8 x 4 um,
+       then Cc 15 to 20 um wide and Rz 10 to 16 um swept, ss at 1.08 and
+       1.32 V
+     - 18.2 to 19.0 MHz at Cc 20 um; 22.2 to 23.6 MHz at Cc 17 um and Rz
+       14 um
+     - 60.6 degrees at Cc 20 um; 57.0 degrees at Cc 17 um and Rz 14 um
+     - 4.24 and 1.82 pF
+   * - J. Chosen: as I with Cc 17.5 x 10 um and Rz 14 um (315 points and the
+       swing rows, run ``build/third``)
+     - 21.81 MHz (21.09 MHz least, at 1.2 V)
+     - 57.8 degrees (57.8 at 1.2 V)
+     - 4.20 and 1.82 pF
 
 Attempts A to C show the shelf again: with Rz of 24 um and the gate's 5 kOhm
 at ss and 1.08 V, gm1 (Rz + R_gate - 1/gm2) is near 1, and the 8-unit
@@ -672,8 +706,11 @@ least GBW from 16.25 to 19.3 MHz, at twice the second stage's current. Attempt H
 the off units' Miller branches: a gate twice as wide adds its diffusions to
 CMILLER, and VOUT gains 0.55 pF. The sweep shows the same trade
 as the first layout: below the shelf, every Cc and Rz that keeps 55 degrees
-with one unit at ff leaves the 8-unit GBW at ss under 27 MHz. The GBW row
-stays open with 16.25 MHz least. The hand model below gives the same verdict:
+with one unit at ff leaves the 8-unit GBW at ss under 27 MHz. Attempts I and
+J take the transmission gate's NMOS half away: at 1.08 V it gave 3.9 of the
+gate's 154 uS, and at 1.32 V it took the resistance down and the GBW with it.
+The PMOS alone holds the GBW at ss within 7 percent over the supplies and
+takes 0.2 pF off VOUT. The GBW row stays open with 21.09 MHz least. The hand model below gives the same verdict:
 40 MHz needs the off units' load near the plan's 2.7 pF and about twice the
 second stage's gm.
 
@@ -684,38 +721,38 @@ Loop gain
    :width: 90%
 
    Loop gain T of the extracted array in unity feedback into 1 pF at 1, 8 and
-   31 units, at tt and 1.2 V (solid) and at ff and 1.32 V (dashed), where the
+   31 units, at tt and 1.2 V (solid) and at ff and 1.2 V (dashed), where the
    phase margin is least, with each crossing marked, on the extracted bias
-   generator. Made by ``make bode VALUES=build/second/spec/values.csv`` after
-   the run ``build/second`` of the measured figures, on 2026-12-21.
+   generator. Made by ``make bode VALUES=build/third/spec/values.csv`` after
+   the run ``build/third`` of the measured figures, on 2026-12-21.
 
 ``make bode`` runs the loop bench at tt and 1.2 V for 1, 8 and 31 units with
 VOUT at VCM and draws the magnitude and phase of T. If you set ``VALUES`` to
 the ``spec/values.csv`` of a loop sweep or a sign-off run, it also draws the
 three unit counts at the corner and supply of that run's least phase margin,
-here ff and 1.32 V with one unit, at 58.3 degrees.
+here ff and 1.2 V with one unit, at 57.8 degrees.
 
 .. list-table:: Crossings of the plot
    :header-rows: 1
 
    * - Units
      - tt, 1.2 V
-     - ff, 1.32 V
+     - ff, 1.2 V
    * - 1
-     - 15.2 MHz, 64.4 degrees
-     - 18.6 MHz, 58.3 degrees
+     - 16.9 MHz, 62.5 degrees
+     - 20.1 MHz, 57.8 degrees
    * - 8
-     - 20.6 MHz, 101.0 degrees
-     - 26.5 MHz, 95.7 degrees
+     - 24.0 MHz, 101.8 degrees
+     - 30.8 MHz, 98.2 degrees
    * - 31
-     - 20.7 MHz, 107.2 degrees
-     - 26.8 MHz, 102.9 degrees
+     - 24.1 MHz, 108.8 degrees
+     - 31.1 MHz, 106.6 degrees
 
 With one unit the second pole lies near the crossing, so the margin is least
 there. More units move the second pole out with their gm2, and the nulling
 zero then lifts the phase above the crossing. With 8 and 31 units the loop
-gain flattens near -7 dB from about 50 to 200 MHz, which is the shelf of
-review row R34 held well under 0 dB.
+gain flattens near -5 dB from about 50 to 150 MHz, which is the shelf of
+review row R34 held under 0 dB.
 
 Off-current budget
 ------------------
@@ -739,7 +776,7 @@ the pull-up.
 
 .. include:: soa/budget.rst
 
-The budget of 31 units, the dummy and the enable gates is 190.6 nA on the
+The budget of 31 units, the dummy and the enable gates is 190.7 nA on the
 second layout (491.5 nA on the first). It lies within 0.02 nA of the
 schematic array in the same run and of ``leak.array_ua`` on the extracted
 array, and meets the plan's 0.5 uA with room. The second-stage source (20
@@ -765,12 +802,12 @@ within 30 % and the DC gain within 3 dB, so a factor of 2 fails either test.
      - Value
    * - gm1, input side of the pair (16 fingers)
      - 54.94 uS
-   * - Cc, 2.00 fF/um^2 x (20 um + 0.15 um) x (10 um + 0.15 um)
-     - 409.0 fF
+   * - Cc, 2.00 fF/um^2 x (17.5 um + 0.15 um) x (10 um + 0.15 um)
+     - 358.3 fF
    * - gm1/(2 pi Cc)
-     - 21.38 MHz
+     - 24.40 MHz
    * - loop.gbw_mhz, schematic / extracted
-     - 21.61 MHz / 20.58 MHz
+     - 25.36 MHz / 24.00 MHz
    * - gds of the pair's output side, of the load's output branch
      - 2.85 uS, 0.72 uS
    * - gm2, gds of the second stage, gds of its source
@@ -780,14 +817,14 @@ within 30 % and the DC gain within 3 dB, so a factor of 2 fails either test.
    * - loop.gain_db, schematic / extracted
      - 56.14 dB / 56.14 dB
 
-The DC gain agrees within 0.04 dB and the GBW within 1.1 percent on the
+The DC gain agrees within 0.04 dB and the GBW within 4 percent on the
 schematic. On the first layout the GBW test missed (43.1 MHz on the
 schematic against 30.6 MHz for gm1/(2 pi Cc)), because its 8-unit crossing
 rode the shelf of review row R34, and it was kept as a listed miss. On the
 second layout both GBW tests pass, and they are no longer listed misses. The
 schematic figures are printed by ``python3 -m pytest -s
 tests/test_soa_hand.py``, and the extracted ones come from the run
-``build/second`` of the measured figures.
+``build/third`` of the measured figures.
 
 Hand model
 ----------
@@ -997,19 +1034,24 @@ measured again before its numbers count.
 Open items
 ----------
 
-- The GBW row misses at every point (16.25 MHz least, at ss and 1.32 V). The
-  off units load the output with about 6.3 pF in unity feedback, and the
+- The GBW row misses at every point (21.09 MHz least, at ss and 1.2 V). The
+  off units load the output with about 6 pF in unity feedback, and the
   one-unit margin at ff sets Cc. The hand model needs the off units' load
   near the plan's 2.7 pF and about twice the second stage's gm. A faster
   unit also serves review row R28.
 - The off units' load misses the plan's budget (own stretch rows
-  offload_vout and offload_vg): 4.45 and 1.83 pF at tt against 2.0 and
-  0.7 pF. The unit is 74.5 x 45.6 um, not the half of the first that the plan
-  asked, because the Miller capacitor still sits beside the devices.
+  offload_vout and offload_vg): 4.20 and 1.82 pF at tt against 2.0 and
+  0.7 pF. The unit is 72.0 x 45.6 um, not the half of the first that the plan
+  asked, because the Miller capacitor still sits beside the devices. Routing
+  ZERO away from CMILLER would take more of the Miller branches off VOUT
+  (review row R47).
+- The DC gain at the ends of the swing (own stretch row dc_gain_swing,
+  37.6 dB least) and the current sharing between units under mismatch
+  (review rows R48 and R49).
 - The stretch row unit_current misses (74.0 to 97.5 uA against 40 uA).
-- The wake bench must cover turning units off and on away from VCM (review
-  rows R36 and R37). With the Miller gate between Cc and Rz, CMILLER floats
-  in an off unit, so these rows apply to CMILLER and ZERO.
+- The wake bench must cover turning units off and on away from VCM and
+  partial wakes (review rows R36, R37 and R50). With the Miller switch
+  between Cc and Rz, CMILLER floats in an off unit and needs a keeper.
 - The shorted-Miller entry on phase_margin runs only with ``--release``: a
   layout fault can't use the merged netlist, so its 279 runs read Magic's own
   extraction at about 34 s each (3,804 fingers), about 2.6 CPU hours (review
