@@ -13,7 +13,7 @@ array's off current on VDDA can be measured alone.
 On the first layout of the extracted array, the generator brought the
 spread of the 8-unit GBW over the nine corner and supply points from 3.62 to
 1.73, and the least GBW at ss from 19.0 MHz to 30.2 MHz. On the second layout
-the spread is 1.63. The specification's 40 MHz is still missed, because of
+the spread is 1.52 (run ``build/third`` of :doc:`soa`, 2026-12-21). The specification's 40 MHz is still missed, because of
 the off units' load on the array's output (see :doc:`soa`).
 
 Circuit
@@ -175,9 +175,8 @@ current moves by 10 percent or less from 1.08 V to 1.32 V, where the first
 array's bench bias lost tail current at 1.08 V. With the second layout's
 tail it falls at ss from 1.08 V to 1.32 V, where the first layout's rose by
 1.5 percent, because the wide fingers no longer match MD's. On the first layout the 8-unit GBW rose by 6 to 14
-percent from 1.08 V to 1.32 V. On the second it falls at ss and tt, because
-the Miller gate's resistance, which lifts the loop above the nulling zero,
-is highest at 1.08 V (see :doc:`soa`).
+percent from 1.08 V to 1.32 V. On the second it moves by 8 percent or less
+over the supplies at each corner (see :doc:`soa`).
 
 Start-up
 --------
