@@ -60,7 +60,7 @@ def test_unit_devices():
     kinds = collections.Counter(type(item).__name__ for item in circuit.devices)
     by_name = {item.name: item for item in circuit.devices}
 
-    assert kinds == {"Instance": 4, "Mos": 2, "Mim": 1, "Resistor": 1}
+    assert kinds == {"Instance": 5, "Mos": 2, "Mim": 1, "Resistor": 1}
     assert by_name["PAIR"].connections == ("VG", "VCM", "MIRROR", "STAGE1", "TAIL", "VDDA")
     assert by_name["LOAD"].connections == ("MIRROR", "STAGE1", "VSS")
     assert by_name["SOURCES"].connections == ("PGATE", "TAIL", "VOUT", "VDDA")
@@ -70,11 +70,13 @@ def test_unit_devices():
     assert by_name["CC"].nets == ("VOUT", "CMILLER")
     assert by_name["RZ"].nets == ("ZERO", "STAGE1", "VSS")
     assert by_name["STRIP"].connections == soa.STRIP_PORTS
+    assert by_name["MILLER"].connections == soa.MILLER_PORTS == ("CMILLER", "ZERO", "ENB", "VDDA")
 
 
 def test_unit_fingers_from_the_description():
     unit = SOA_UNIT
-    strip = sum(switch.fingers for switch in unit.strip.switches) + 2 * len(unit.strip.polarities)
+    strip = sum(switch.fingers for part in (unit.strip, unit.miller) for switch in part.switches) + \
+        2 * len(unit.strip.polarities) + 2 * len(unit.miller.polarities)
     expected = (2 * unit.pair.fingers + 4 + 2 * unit.load.fingers + 2
                 + unit.sources.fingers * sum(unit.sources.ratios) + 2 + unit.stage2.fingers + 2 + strip)
 
@@ -118,14 +120,18 @@ def test_units_of_a_bit_share_its_enables():
             assert item.connections == ("VCM", "VG", "VOUT", "VBP", f"ON{bit}", f"OFF{bit}", "VDDA", "VSS")
 
 
-def test_strip_keeps_the_library_switches_but_the_miller_ones():
+def test_strip_keeps_the_library_switches_but_the_miller_one():
     switches = {switch.name: switch for switch in SOA_UNIT.strip.switches}
     library = {switch.name: switch for switch in CELLS["strip_soa_unit"].switches}
 
-    assert set(switches) == set(library) - {"MILLER"} | {"MILLER_P"}
-    assert all(switches[name] == library[name] for name in set(library) - {"MILLER"})
-    assert (switches["MILLER_P"].device, switches["MILLER_P"].fingers) == ("pfet_01v8_lvt", 8)
-    assert (switches["MILLER_P"].terminals, switches["MILLER_P"].enable) == (("CMILLER", "ZERO"), "ENB")
+    assert set(switches) == set(library) - {"MILLER"}
+    assert all(switches[name] == library[name] for name in switches)
+
+
+def test_miller_switch_is_a_pmos_between_the_capacitor_and_the_resistor():
+    switches = SOA_UNIT.miller.switches
+    assert [(switch.name, switch.device, switch.fingers) for switch in switches] == [("MILLER_P", "pfet_01v8_lvt", 8)]
+    assert (switches[0].terminals, switches[0].enable) == (("CMILLER", "ZERO"), "ENB")
 
 
 # Enable logic, switch by switch

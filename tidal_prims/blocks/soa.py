@@ -8,7 +8,8 @@ from ..primitives.common import check_name
 from ..tech import KIT, DesignError, capacitor, check_kit, device, refusal, resistor, to_nm
 
 UNIT_PORTS = ("VCM", "VG", "VOUT", "VBP", "EN", "ENB", "VDDA", "VSS")
-STRIP_PORTS = ("PGATE", "VBP", "MIRROR", "STAGE1", "CMILLER", "ZERO", "EN", "ENB", "VDDA", "VSS")
+STRIP_PORTS = ("PGATE", "VBP", "MIRROR", "STAGE1", "EN", "ENB", "VDDA", "VSS")
+MILLER_PORTS = ("CMILLER", "ZERO", "ENB", "VDDA")
 ENABLE_PORTS = ("E", "EN", "ENB", "VDDA", "VSS")
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
@@ -63,9 +64,9 @@ class SoaUnit:
 
     The PMOS pair takes VG on side A and VCM on side B. The NMOS load mirrors side A (its diode, MIRROR) into
     side B (STAGE1). The PMOS sources share PGATE: branch 0 is the tail, branch 1 the second stage's source.
-    The NMOS second stage drives VOUT from STAGE1. Miller branch: VOUT, the strip's Miller switch, the MIM
-    (bottom plate on the switch's side, CMILLER), and the nulling resistor from ZERO to STAGE1. The switch
-    sits on the VOUT side, so an off unit leaves only the switch's own diffusion on VOUT.
+    The NMOS second stage drives VOUT from STAGE1. Miller branch: the MIM from VOUT (top plate) to CMILLER,
+    the Miller switch from CMILLER to ZERO in its own strip beside the MIM, and the nulling resistor from ZERO
+    to STAGE1. The switch sits at the level of STAGE1, so its resistance does not follow VOUT.
     """
     name: str
     pair: Pair
@@ -77,12 +78,14 @@ class SoaUnit:
     rz_kind: str
     rz_l: float
     strip: Strip
+    miller: Strip
     kit: str = KIT
 
     def __post_init__(self):
         check_kit(self.kit, self.name)
         check_name(self.name, UNIT_PORTS)
-        for field, kind in (("pair", Pair), ("load", Mirror), ("sources", Mirror), ("strip", Strip)):
+        for field, kind in (("pair", Pair), ("load", Mirror), ("sources", Mirror), ("strip", Strip),
+                            ("miller", Strip)):
             if not isinstance(getattr(self, field), kind):
                 raise refusal(self.name, field, getattr(self, field), f"must be a {kind.__name__}")
         if self.sources.diode or len(self.sources.ratios) != 2 or self.sources.spec.polarity != "p":
@@ -95,6 +98,8 @@ class SoaUnit:
             raise refusal(self.name, "pair", self.pair.name, "must be a PMOS pair")
         if self.strip.circuit().ports != STRIP_PORTS:
             raise refusal(self.name, "strip", self.strip.name, "must have the ports of the SOA unit's strip")
+        if self.miller.circuit().ports != MILLER_PORTS:
+            raise refusal(self.name, "miller", self.miller.name, "must have the ports of the SOA unit's Miller switch")
         check_fingers(self.name, "stage2", self.stage2, N)
 
         # Miller capacitor and nulling resistor
@@ -129,6 +134,7 @@ class SoaUnit:
                 to_nm(self.cc_l, self.name, "cc_l")),
             Resistor("RZ", self.rz_kind, "ZERO", "STAGE1", "VSS", to_nm(self.rz_l, self.name, "rz_l")),
             Instance("STRIP", self.strip.circuit(), STRIP_PORTS),
+            Instance("MILLER", self.miller.circuit(), MILLER_PORTS),
         )
         return Subcircuit(self.name, self.ports, devices)
 
@@ -394,7 +400,7 @@ class SoaArray:
         return f"{self.name}_enable"
 
     def unit_cells(self):
-        return (self.unit.pair, self.unit.load, self.unit.sources, self.unit.strip)
+        return (self.unit.pair, self.unit.load, self.unit.sources, self.unit.strip, self.unit.miller)
 
     @property
     def placement(self):
@@ -430,16 +436,18 @@ class SoaArray:
         return draw_array(self)
 
 
-# Power-down switches. The Miller switch is a transmission gate on the VOUT side, because VOUT swings to within
-# 0.15 V of either rail. It is wide so that its resistance, highest near mid-supply, stays small beside Rz.
+# Power-down switches
 UNIT_STRIP = Strip("soa_strip", (
     Switch("PASS_N", N, 0.42, 4, 0.35, ("PGATE", "VBP"), "EN"),
     Switch("PASS_P", P, 0.42, 4, 1.0, ("PGATE", "VBP"), "ENB"),
     Switch("PULL_UP", P, 0.42, 4, 1.0, ("PGATE", "VDDA"), "EN"),
     Switch("PULL_MIRROR", N, 0.42, 4, 0.35, ("MIRROR", "VSS"), "ENB"),
     Switch("PULL_STAGE1", N, 0.42, 4, 0.35, ("STAGE1", "VSS"), "ENB"),
-    Switch("MILLER_P", P, 4.0, 8, 0.35, ("CMILLER", "ZERO"), "ENB"),
 ))
+
+# The Miller switch sits near 0.6 V, where a PMOS with its gate at VSS conducts at every supply and an NMOS at
+# 1.08 V barely does
+UNIT_MILLER = Strip("soa_miller", (Switch("MILLER_P", P, 4.0, 8, 0.35, ("CMILLER", "ZERO"), "ENB"),))
 
 SOA_UNIT = SoaUnit(
     name="soa_unit",
@@ -447,11 +455,12 @@ SOA_UNIT = SoaUnit(
     load=Mirror("soa_load", N, 0.5, 0.5, 4, (1, 1)),
     sources=Mirror("soa_sources", P, 6.0, 1.0, 2, (1, 10), diode=False),
     stage2=Fingers(5.0, 0.5, 8),
-    cc_w=17.5,
+    cc_w=16.5,
     cc_l=10.0,
     rz_kind="res_high_po_0p69",
     rz_l=14.0,
     strip=UNIT_STRIP,
+    miller=UNIT_MILLER,
 )
 
 SOA_ARRAY = SoaArray("soa_array", SOA_UNIT)

@@ -202,7 +202,8 @@ def draw_unit(unit, tied=None):
     """Draw the unit; with tied, each pin named there joins that rail instead, and its bus only passes through."""
     tied = tied or {}
     canvas = Canvas(f"{unit.name}_tied" if tied else unit.name)
-    pair, load, sources, strip = (part.layout() for part in (unit.pair, unit.load, unit.sources, unit.strip))
+    pair, load, sources, strip, miller = (part.layout() for part in (unit.pair, unit.load, unit.sources, unit.strip,
+                                                                     unit.miller))
     stage2, rz = second_stage(unit), nulling_resistor(unit)
     cc_w, cc_l = to_nm(unit.cc_w, unit.name, "cc_w"), to_nm(unit.cc_l, unit.name, "cc_l")
     enclosure = RULES["capm.3"]
@@ -239,8 +240,14 @@ def draw_unit(unit, tied=None):
                               ("stage2", stage2, stage2_x, pair_y + stage2_dy)):
         parts[name] = Part(Box(x, y, x + drawn.bbox().width, y + drawn.bbox().height),
                            canvas.paste(drawn, db.Trans(x, y)))
+    # Place the Miller switch above the buses, and the capacitor above it, so that CMILLER stays short
+    bus_top = parts["strip"].track("EN").y2 + BUS_START + sum(width + space for _, width, space in BUSES)
+    miller_y = bus_top + GAP
+    parts["miller"] = Part(Box(capm_x, miller_y, capm_x + miller.bbox().width, miller_y + miller.bbox().height),
+                           canvas.paste(miller, db.Trans(capm_x, miller_y)))
+    capm_y = max(pair_y + lowest + enclosure, parts["miller"].box.y2 + GAP + RISER_LEAST)
     risers = Risers(canvas)
-    capm, bottom, top = miller_capacitor(canvas, capm_x, pair_y + lowest + enclosure, cc_w, cc_l)
+    capm, bottom, top = miller_capacitor(canvas, capm_x, capm_y, cc_w, cc_l)
     risers.keep_out(capm, RULES["capm.11"], "capm")
     risers.keep_out(bottom, RISER_SPACE, "capm")
     right = max(max(part.box.x2 for part in parts.values()), bottom.x2) + EDGE
@@ -272,10 +279,13 @@ def draw_unit(unit, tied=None):
     to_bus("VCM", track("pair", "GB"))
     to_bus("VDDA", track("pair", "VDD"))
 
-    # Run the strip's ZERO track out over the resistor and drop it onto the resistor's far end
-    zero, tail = track("strip", "ZERO"), track("rz", "N0")
-    canvas.rect("met2", Box(zero.x2 - TRACK_WIDTH, zero.y1, tail.x2, zero.y2))
-    risers.column("ZERO", [(middle(zero), "met2", span(tail)), stop(tail, "met1")])
+    # Drop ZERO from the Miller switch onto the resistor's far end, running the switch's track out over it if need be
+    zero, tail = track("miller", "ZERO"), track("rz", "N0")
+    tail_x = snap_down((tail.x1 + tail.x2) // 2)
+    if not zero.x1 + RISER_WIDTH <= tail_x <= zero.x2 - RISER_WIDTH:
+        zero = Box(min(zero.x1, tail_x - RISER_WIDTH), zero.y1, max(zero.x2, tail_x + RISER_WIDTH), zero.y2)
+        canvas.rect("met2", zero)
+    risers.column("ZERO", [stop(zero), stop(tail, "met1")])
 
     # Take VOUT up from its bus to a via below the capacitor, then in metal 4 onto the top plate
     via_y = snap_down(capm.y1 - RULES["capm.11"] - RISER_WIDTH // 2 - GRID)
@@ -287,13 +297,17 @@ def draw_unit(unit, tied=None):
     canvas.rect("met4", Box(entry - STUB_WIDTH // 2, via_y - STUB_WIDTH // 2, entry + STUB_WIDTH // 2,
                             top.y1 + STUB_WIDTH))
 
-    # Extend the strip's CMILLER track under the capacitor and drop the bottom plate onto it
-    cmiller = track("strip", "CMILLER")
-    reach = bottom.x2 - RISER_WIDTH
-    canvas.rect("met2", Box(cmiller.x2 - TRACK_WIDTH, cmiller.y1, reach, cmiller.y2))
-    risers.column("CMILLER", [(bottom.y1 + RISER_WIDTH, "met3", span(bottom)),
-                              (middle(cmiller), "met2", (bottom.x1 + RISER_WIDTH, reach - RISER_WIDTH // 2))],
+    # Drop the bottom plate onto the Miller switch's CMILLER track
+    cmiller = track("miller", "CMILLER")
+    risers.column("CMILLER", [(bottom.y1 + RISER_WIDTH, "met3", span(bottom)), stop(cmiller)],
                   prefer=bottom.x2, through=("capm",))
+
+    # Feed the Miller switch: ENB from the strip's track, run out beneath the resistor, and VDDA from its bus
+    enb = track("strip", "ENB")
+    miller_enb = track("miller", "ENB")
+    canvas.rect("met2", Box(enb.x2 - TRACK_WIDTH, enb.y1, miller_enb.x2, enb.y2))
+    risers.column("ENB", [(middle(enb), "met2", span(miller_enb)), stop(miller_enb)])
+    to_bus("VDDA", track("miller", "VDDA"))
 
     # Drop the second stage's drains onto the sources' VOUT track, or else onto the bus
     d1 = track("sources", "D1")
