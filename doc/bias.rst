@@ -13,7 +13,7 @@ array's off current on VDDA can be measured alone.
 On the first layout of the extracted array, the generator brought the
 spread of the 8-unit GBW over the nine corner and supply points from 3.62 to
 1.73, and the least GBW at ss from 19.0 MHz to 30.2 MHz. On the second layout
-the spread is 1.52 (run ``build/third`` of :doc:`soa`, 2026-12-21). The specification's 40 MHz is still missed, because of
+the spread is 1.53 (run ``build/fourth`` of :doc:`soa`, 2026-12-21). The specification's 40 MHz is still missed, because of
 the off units' load on the array's output (see :doc:`soa`).
 
 Circuit

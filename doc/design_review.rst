@@ -465,13 +465,14 @@ Findings
      - serious
      - Fixed in part by the array's second layout: the Miller switch off
        VOUT, fewer and wider fingers, VG and VOUT as narrow buses with wide
-       spaces. With every unit off VOUT holds 4.20 pF and VG 1.82 pF at tt
-       (run ``build/third``, 2026-12-21), still about 6 pF in unity feedback.
+       spaces. With every unit off VOUT holds 3.82 pF and VG 1.79 pF at tt
+       (run ``build/fourth``, 2026-12-21), still about 5.6 pF in unity
+       feedback.
        The switch's diffusions left VOUT, but each off unit now hangs its
        Miller capacitor in series with CMILLER's own capacitance (R47). The
        GBW row stays open.
-     - ``integrator1:spec:gbw`` (open, 21.09 MHz at ss and 1.2 V on the
-       second layout) and ``integrator1:spec:phase_margin`` (met, 57.8
+     - ``integrator1:spec:gbw`` (open, 22.00 MHz at ss and 1.2 V on the
+       second layout) and ``integrator1:spec:phase_margin`` (met, 57.1
        degrees); the own stretch rows ``offload_vout`` and ``offload_vg``;
        the attempts of both layouts in the user guide of the SOA array.
    * - R34
@@ -501,9 +502,9 @@ Findings
        off unit (R33) would let Cc come down.
        On the second layout a PMOS switch sits between Cc and Rz and Rz is
        14 um. The shelf lies near -5 dB with 8 and 31 units at tt and ff
-       (Bode plot of run ``build/third``), the loop gain at ss keeps falling
+       (Bode plot of run ``build/fourth``), the loop gain at ss keeps falling
        past the crossing (R46), and the 8-unit GBW agrees with gm1/(2 pi Cc)
-       within 4 percent on the schematic (25.36 against 24.40 MHz at tt,
+       within 4 percent on the schematic (26.91 against 25.87 MHz at tt,
        1.2 V).
      - ``tests/test_soa_benches.py::test_gbw_agrees_with_gm1_over_cc`` and
        ``tests/test_soa_hand.py::test_gbw_is_gm1_over_cc``, listed misses on
@@ -534,8 +535,8 @@ Findings
        supply (R46).
      - The own stretch row ``phase_margin_swing`` of
        ``signoff/integrator1.toml`` (VOUT at 0.15, 0.53 and 0.93 V, 1, 8 and
-       31 units, 1.08 V), met with 57.7 degrees at worst on the second layout
-       (ff, one unit, 0.53 V, run ``build/third``).
+       31 units, 1.08 V), met with 57.1 degrees at worst on the second layout
+       (ff, one unit, 0.53 V, run ``build/fourth``).
    * - R36
      - With the switch on the VOUT side, turning a unit off at low VOUT lets
        the pull-down take STAGE1 to 0 V through Rz and the capacitor, so
@@ -580,16 +581,16 @@ Findings
      - serious
      - The array's second layout, with the second stage's gm raised about
        1.15 times (ten tails where there were seven). It misses the budget:
-       VOUT 2.16 pF of devices (about 1.6 pF of junctions and overlap, the
-       rest the off units' Miller branches) and 2.03 pF of wiring, VG 0.80
-       and 1.02 pF, against 1.4, 0.6, 0.45 and 0.25 pF. The hand model
+       VOUT 1.84 pF of devices (with the off units' Miller branches) and
+       1.98 pF of wiring, VG 0.80 and 0.99 pF, against 1.4, 0.6, 0.45 and
+       0.25 pF. The hand model
        (``scripts/unit_model.py``) shows that 40 MHz needs the 2.7 pF budget
        and about twice the second stage's gm, and attempt G of the user guide
        shows that twice the gm by wider devices adds 2.5 pF to VOUT.
      - The own stretch rows ``offload_vout`` and ``offload_vg`` (missed,
        listed in ``signoff/pending``), ``integrator1:spec:gbw`` (open) and
        ``make loads`` with its hand calculation (``tests/test_loads.py``,
-       2.087 against 2.163 pF).
+       1.760 against 1.839 pF).
    * - S3
      - The shorted-Miller fault entries took 31 minutes on one core, and the
        phase-margin entry runs only at a release, because a layout fault runs
@@ -597,7 +598,7 @@ Findings
      - minor
      - 1,000 fingers or fewer in the array's second layout, each fault entry
        timed, and the phase-margin entry back in CI once it fits. The second
-       layout has 3,804 fingers, not 1,000: review row R7 asks four fingers
+       layout has 3,868 fingers, not 1,000: review row R7 asks four fingers
        or more for each power-down switch, so the strip alone holds 28
        fingers a unit and about 900 for the array. A loop run on Magic's
        netlist takes about 34 s (tt, 1.2 V, 8 units, one core), so the
@@ -629,8 +630,8 @@ Findings
      - None in the generator: the pair's gm at ss follows the constant-gm
        law. Fixed by the array's second layout, whose Miller gate no longer
        follows VOUT (R35).
-     - ``phase_margin_swing`` in every sign-off, met with 57.7 degrees on the
-       second layout (run ``build/third``).
+     - ``phase_margin_swing`` in every sign-off, met with 57.1 degrees on the
+       second layout (run ``build/fourth``).
    * - R40
      - A reservoir capacitor on VBP makes the wake worse: 506 to 623 ns with
        30 pF and 503.5 to 631 ns with 100 pF, against 495.5 to 559 ns
@@ -687,14 +688,13 @@ Findings
        cannot come down. Independent review of the redraw, run
        ``build/second``.
      - serious
-     - Fixed in part. The Miller gate is a PMOS of 8 x 4 um (F of R46), which
-       holds its resistance over the supply and takes 0.2 pF off VOUT; Cc is
-       17.5 x 10 um and Rz 14 um. The least GBW rises from 16.25 to
-       21.09 MHz (run ``build/third``), still under 40 MHz and under the
-       first layout's shelf-lifted figures. The tail current was not restored
+     - Fixed in part. The Miller switch is a PMOS of 8 x 4 um in its own
+       cell under the capacitor (R46, R47), Cc is 16.5 x 10 um and Rz 14 um.
+       The least GBW rises from 16.25 to 22.00 MHz (run ``build/fourth``),
+       still under 40 MHz and under the first layout's shelf-lifted figures. The tail current was not restored
        (MD's fingers are 3 um, the tail's 6 um).
      - ``integrator1:spec:gbw`` (open) and the runs ``build/second`` and
-       ``build/third`` of the SOA array's user guide.
+       ``build/fourth`` of the SOA array's user guide.
    * - R46
      - With the transmission gate between Cc and Rz, the 8-unit crossing at
        ss and 1.08 V still sits on a shelf: the loop gain stays between -0.3
@@ -718,10 +718,11 @@ Findings
        10.1 fF to VSS and 4.1 fF to STAGE1, all AC ground in an off unit.
        Independent review, offload bench with U0_0's CMILLER printed.
      - serious
-     - Fixed in part: the gate's NMOS half is gone, which takes its
-       diffusion and overlap off CMILLER (VOUT 4.20 pF at tt in run
-       ``build/third``, against 4.45 pF). Routing ZERO away from CMILLER (the strip's tracks and their
-       runs over the resistor lie side by side) is not done.
+     - Fixed in part: the gate's NMOS half is gone, and the switch has a cell
+       of its own under the capacitor, so CMILLER is a short column and ZERO
+       no longer runs beside it (VOUT 3.82 pF at tt in run ``build/fourth``,
+       against 4.45 pF). The capacitor's own plate fringe, about 17 fF a
+       unit, stays in the branch.
      - The own stretch row ``offload_vout`` and ``make loads`` with its hand
        calculation of the Miller branches (``tests/test_loads.py``).
    * - R48

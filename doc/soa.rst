@@ -8,9 +8,9 @@ turns off by pulling every gate, and bit k of the 5-bit array turns on 2^k
 units. Both cells pass DRC, LVS and extraction. This page describes the
 array's second layout. On the extracted array the DC gain, the phase margin
 over all 279 points and over the output swing, and the off current meet the
-specification. The GBW with 8 units misses it at every point (21.09 MHz least,
+specification. The GBW with 8 units misses it at every point (22.00 MHz least,
 at ss and 1.2 V, against 40 MHz), because the 30 off units still load the
-output with about 6 pF in unity feedback. The sections below give the sizing,
+output with about 5.6 pF in unity feedback. The sections below give the sizing,
 the measured figures, the attempts of both layouts and the hand model that
 bounds what the unit can reach.
 
@@ -20,7 +20,7 @@ Unit
 .. figure:: cells/soa_unit.png
    :width: 90%
 
-   soa_unit, 72.02 um x 45.62 um
+   soa_unit, 72.02 um x 41.85 um
 
 ``SoaUnit`` in ``tidal_prims/blocks/soa.py`` is built from the library's
 primitives. The PMOS common-centroid pair takes VG on side A and VCM on side
@@ -30,8 +30,8 @@ branch 0 and the second stage's source in branch 1. The NMOS second stage
 drives VOUT from STAGE1.
 
 The Miller branch runs from VOUT through the MIM capacitor (top plate on
-VOUT, bottom plate on CMILLER), then through the Miller switch, a PMOS in the
-unit's strip, to ZERO, and through the res_high_po nulling
+VOUT, bottom plate on CMILLER), then through the Miller switch, a PMOS in a
+small strip of its own (soa_miller) beside the capacitor, to ZERO, and through the res_high_po nulling
 resistor to STAGE1. The gate sits between the capacitor and the resistor, at
 the DC level of STAGE1, so its resistance does not follow VOUT through the
 swing (review row R35). An off unit leaves on VOUT the capacitor in series
@@ -51,12 +51,13 @@ fingers and the two dummies written here as one line each:
    XSOURCES PGATE TAIL VOUT VDDA soa_sources
    XMSTAGE2 VOUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=8
    XMSTAGE2DUMMY VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=2
-   XCC VOUT CMILLER sky130_fd_pr__cap_mim_m3_1 W=17.5 L=10
+   XCC VOUT CMILLER sky130_fd_pr__cap_mim_m3_1 W=16.5 L=10
    XRZ ZERO STAGE1 VSS sky130_fd_pr__res_high_po_0p69 l=14
-   XSTRIP PGATE VBP MIRROR STAGE1 CMILLER ZERO EN ENB VDDA VSS soa_strip
+   XSTRIP PGATE VBP MIRROR STAGE1 EN ENB VDDA VSS soa_strip
+   XMILLER CMILLER ZERO ENB VDDA soa_miller
    .ends
 
-.. list-table:: Switches of soa_strip (L of 0.35 um for NMOS, 1 um for PMOS that hold VDDA, 0.35 um for the Miller switch)
+.. list-table:: Switches of soa_strip and soa_miller (L of 0.35 um for NMOS, 1 um for PMOS that hold VDDA, 0.35 um for the Miller switch)
    :header-rows: 1
 
    * - Switch
@@ -75,7 +76,7 @@ fingers and the two dummies written here as one line each:
      - NMOS, 4 x 0.42 um each
      - MIRROR or STAGE1, VSS
      - ENB
-   * - MILLER_P
+   * - MILLER_P (soa_miller)
      - PMOS, 8 x 4 um
      - CMILLER, ZERO
      - ENB
@@ -128,20 +129,20 @@ fingers and the two dummies written here as one line each:
      - NMOS, 8 fingers of 5 um x 0.5 um
      - the current density of the load, so that STAGE1 sits at MIRROR
    * - Miller capacitor
-     - cap_mim_m3_1, 17.5 um x 10 um
+     - cap_mim_m3_1, 16.5 um x 10 um
      - keeps 55 degrees with one unit at every corner and supply with about
        3 degrees to spare
    * - nulling resistor
      - res_high_po_0p69, 14 um
      - with the switch, lifts the one-unit phase while the 8-unit loop gain
        keeps falling past its crossing at ss (review rows R34 and R35)
-   * - switch strip
-     - soa_strip: the switches of the library's strip_soa_unit, with the
-       Miller switch replaced by a PMOS of 8 fingers of 4 um x 0.35 um
-       between CMILLER and ZERO
+   * - switch strips
+     - soa_strip: the switches of the library's strip_soa_unit but the
+       Miller switch; soa_miller: a PMOS of 8 fingers of 4 um x 0.35 um
+       between CMILLER and ZERO, placed under the capacitor
      - closes the Miller branch at the level of STAGE1, about 0.6 V, where a
        PMOS with its gate at VSS conducts at every supply and an NMOS at
-       1.08 V barely does
+       1.08 V barely does; its own cell keeps CMILLER short
 
 Every PMOS that holds VDDA on its source while the unit is off (the sources,
 the pull-up and the PMOS of the pass switch) has L of 1 um, as review row R1
@@ -195,11 +196,15 @@ The second layout keeps the topology and the pair and changes four things.
   conductance from the PMOS at 1.08 V and from the NMOS at 1.32 V, so its
   resistance fell from 6.3 to 1.2 kOhm at ss between the two supplies and
   the GBW followed it (review row R46). The margin over the swing no longer
-  depends on the switch (phase_margin_swing 57.7 degrees least, against 48.2
+  depends on the switch (phase_margin_swing 57.1 degrees least, against 48.2
   on the first layout on the generator).
+- The Miller switch has a small strip of its own under the capacitor, so
+  CMILLER is a short column. In an off unit CMILLER follows VOUT through Cc,
+  and the branch loads VOUT with about CMILLER's own capacitance, which the
+  long tracks of the first drawing of this layout doubled (review row R47).
 - Fewer and wider fingers: the sources in 2 fingers of 6 um a unit, the
   second stage in 8 fingers of 5 um, the switch in 8 of 4 um. Magic's netlist of
-  the array holds 3,804 fingers (6,556 before), and the unit's VOUT tracks
+  the array holds 3,868 fingers (6,556 before), and the unit's VOUT tracks
   are shorter. Wide fingers of pfet_01v8_lvt leak much less per micron than
   fingers of 1.5 um (4.7 nA for the 120 um second-stage source at ff and
   1.32 V, against 12.7 nA for 84 um), so the second stage could grow to 10
@@ -208,13 +213,14 @@ The second layout keeps the topology and the pair and changes four things.
   at tt and 1.2 V (about 10.5 uA before), and gm1 at 54.9 uS (72.7 uS).
 - VG and VOUT are buses of 0.4 um with 3 um to their neighbours, in the unit
   and in the array's spines, and VG no longer runs beside VCM.
-- Rz is 14 um (24 um before) and Cc 17.5 x 10 um.
+- Rz is 14 um (24 um before) and Cc 16.5 x 10 um.
 
-With every unit off, VOUT carries 4.20 pF and VG 1.82 pF at tt (5.09 and
+With every unit off, VOUT carries 3.82 pF and VG 1.79 pF at tt (5.09 and
 1.95 pF on the first layout). The GBW with 8 units follows gm1/Cc within 4
-percent on the schematic (25.36 against 24.40 MHz), and the 8-unit loop gain
-keeps falling past its crossing at ss, so no crossing rides the shelf of
-review row R34. The GBW at ss is 21.1 to 22.7 MHz over the supplies. A
+percent on the schematic (26.91 against 25.87 MHz), and the 8-unit loop gain
+keeps falling past its crossing at ss, toward about -5 dB, so no crossing
+rides the shelf of review row R34 near 0 dB. The GBW at ss is 22.0 to
+23.5 MHz over the supplies. A
 halved input pair (8 fingers a side) took 0.6 pF off VG but left the tail
 0.12 V of VSD at ss and 1.08 V, so the pair stays at 16 fingers a side. The
 attempts and the hand model below show that the GBW needs the off units' load
@@ -226,7 +232,7 @@ Array
 .. figure:: cells/soa_array.png
    :width: 90%
 
-   soa_array, 678.33 um x 214.48 um
+   soa_array, 658.33 um x 199.40 um
 
 ``SoaArray`` places 31 units and one dummy unit in a 4 x 8 grid. Bit k turns
 on 2^k units, which are placed point-symmetrically about the grid's centre.
@@ -250,14 +256,15 @@ spines on both sides, so the wiring of VOUT and VG is symmetric.
 Simulating the extracted array
 ------------------------------
 
-Magic writes one device for every finger, 3,804 of them for the second
+Magic writes one device for every finger, 3,868 of them for the second
 layout of the array (6,556 for the first). The kit's MOS models are built once
 per instance, so ngspice takes about 34 s to read that netlist and run one
-loop point (tt, 1.2 V, 8 units, one core, 2026-12-21), against 3 s on the
+loop point (tt, 1.2 V, 8 units, one core, 2026-12-21, 3,804 fingers of
+attempt F), against 3 s on the
 merged netlist. ``make merged`` runs ``signoff extract`` and then
 ``tidal-prims merge``, which joins parallel fingers (same nets, kind and size)
 into one device with m and the fingers' summed junction area and perimeter,
-and keeps every other line. The merged netlist has 539 devices. ``signoff/integrator1.toml`` names it as the array's
+and keeps every other line. The merged netlist has 506 devices. ``signoff/integrator1.toml`` names it as the array's
 ``extracted`` netlist, so every corner run simulates it. It gives the same
 loop figures as Magic's own netlist (49.236 dB against 49.236 dB and 41.4866
 against 41.4889 MHz at tt, 1.2 V and 8 units, first-pass unit, 2026-12-20),
@@ -278,7 +285,7 @@ project's own stretch row ``phase_margin_swing`` moves VOUT to 0.15, 0.53 and
 0.93 V at 1.08 V. The leak bench holds VOUT and VG at 0.4 V with every unit
 off. The op bench shares the supply current over the 8 units on. The figures
 below come from ``signoff sim -j 6 signoff/integrator1.toml loop leak op
-offload --out build/third`` on 2026-12-21, on the merged extraction of the
+offload --out build/fourth`` on 2026-12-21, on the merged extraction of the
 array's second layout and the extraction of the generator. Each range runs
 over the unit counts of the row (1 to 31 for the phase margin, 1, 8 and 31
 for the DC gain, 8 for the GBW).
@@ -298,17 +305,17 @@ for the DC gain, 8 for the GBW).
      - 56.66 / 57.35 / 55.31 dB
    * - gbw (40 MHz or more)
      - tt / ss / ff
-     - **24.29** / **21.81** / **30.25** MHz
-     - **24.00** / **21.09** / **30.77** MHz
-     - **25.08** / **22.68** / **32.02** MHz
+     - **25.57** / **22.78** / **31.72** MHz
+     - **25.27** / **22.00** / **32.31** MHz
+     - **26.34** / **23.49** / **33.71** MHz
    * - phase_margin, least (55 degrees or more)
      - tt / ss / ff
-     - 62.9 / 70.1 / 58.1 degrees
-     - 62.5 / 69.5 / 57.8 degrees
-     - 63.0 / 70.7 / 57.8 degrees
+     - 62.2 / 69.4 / 57.5 degrees
+     - 61.9 / 68.8 / 57.1 degrees
+     - 62.3 / 70.1 / 57.2 degrees
    * - phase_margin_swing, own stretch, least (55 degrees or more)
      - tt / ss / ff
-     - 62.4 / 69.7 / 57.7 degrees
+     - 61.8 / 69.1 / 57.1 degrees
      -
      -
    * - dc_gain_swing, own stretch, least (50 dB or more)
@@ -329,25 +336,23 @@ for the DC gain, 8 for the GBW).
    * - offload_vout and offload_vg, own stretch (2.0 and 0.7 pF or less)
      - tt / ss / ff
      -
-     - 4.20 and 1.82 / 4.33 and 1.84 / 4.06 and 1.80 pF
+     - 3.82 and 1.79 / 3.94 and 1.81 / 3.68 and 1.78 pF
      -
 
-The least phase margin is 57.8 degrees with one unit at ff and 1.2 V, and
-the swing row holds 57.7 degrees at ff, 1.08 V and VOUT at 0.53 V. The GBW
+The least phase margin is 57.1 degrees with one unit at ff and 1.2 V, and
+the swing row holds 57.1 degrees at ff, 1.08 V and VOUT at 0.53 V. The GBW
 misses at every point. The spread of the 8-unit GBW over the nine points is
-1.52 (``scripts/spread.py build/third/spec/values.csv``). The off current is
+1.53 (``scripts/spread.py build/fourth/spec/values.csv``). The off current is
 0.19 uA at ff and 1.32 V, under the plan's own line of 0.5 uA. The DC gain
 falls to 37.6 to 47.8 dB with VOUT at 0.15 or 0.93 V, where the second stage
-or its source leaves saturation (review row R48). The own stretch row
-``dc_gain_swing`` was added for it after this run, and its figures are the
-DC gains of the run's swing points. The first layout fell to 34 to 47 dB
-there.
+or its source leaves saturation (review row R48), which the own stretch
+row ``dc_gain_swing`` prints. The first layout fell to 34 to 47 dB there.
 
 First and second layout
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Both on the extracted generator: the first layout in run ``build/after``
-(2026-12-20, at commit 981027e), the second in run ``build/third``.
+(2026-12-20, at commit 981027e), the second in run ``build/fourth``.
 
 .. list-table::
    :header-rows: 1
@@ -357,28 +362,28 @@ Both on the extracted generator: the first layout in run ``build/after``
      - Second layout
    * - unit, array
      - 88.62 x 39.12 um, 777.13 x 188.48 um
-     - 72.02 x 45.62 um, 658.33 x 214.48 um
+     - 72.02 x 41.85 um, 658.33 x 199.40 um
    * - fingers in Magic's netlist of the array
      - 6,556
-     - 3,804
+     - 3,868
    * - VOUT and VG with every unit off, tt
      - 5.09 and 1.95 pF
-     - 4.20 and 1.82 pF
+     - 3.82 and 1.79 pF
    * - dc_gain, least
      - 52.96 dB
      - 53.37 dB
    * - gbw, least (ss)
      - 30.2 MHz (1.2 V), on the shelf of review row R34
-     - 21.09 MHz (1.2 V), loop gain falling past the crossing
+     - 22.00 MHz (1.2 V), loop gain falling past the crossing
    * - gbw, tt at 1.08 / 1.2 / 1.32 V
      - 37.8 / 38.7 / 41.3 MHz
-     - 24.3 / 24.0 / 25.1 MHz
+     - 25.6 / 25.3 / 26.3 MHz
    * - phase_margin, least
      - 57.0 degrees
-     - 57.8 degrees
+     - 57.1 degrees
    * - phase_margin_swing, least
      - **48.2** degrees (ss, 1.08 V, 31 units, VOUT 0.53 V)
-     - 57.7 degrees
+     - 57.1 degrees
    * - array_off_current, ff and 1.32 V
      - 0.49 uA
      - 0.19 uA
@@ -389,7 +394,7 @@ Both on the extracted generator: the first layout in run ``build/after``
 The first layout's GBW came from the nulling zero's shelf. With 8 units the
 crossing sat where the loop gain ran flat near 0 dB, and the same shelf took
 the margin to 48.2 degrees in mid-swing. The second layout's GBW is lower
-at every point, by 30 percent at ss and 38 percent at tt, and its crossing
+at every point, by 27 percent at ss and 35 percent at tt, and its crossing
 follows gm1/Cc within 4 percent. Part of the loss is gm1: the wide tail
 fingers carry about 25 percent less current at the generator's VBP
 (review row R45).
@@ -464,8 +469,8 @@ every unit off and the generator running, drives each node in turn with an
 AC source at 1 MHz while the other is held, and prints the capacitance of
 each to AC ground. The project's own stretch rows ``offload_vout`` (2.0 pF or
 less) and ``offload_vg`` (0.7 pF or less) hold the budget of the array's
-second layout. They miss with 4.20 pF and 1.82 pF at tt (4.33 and 1.84 pF at
-ss, 4.06 and 1.80 pF at ff; run ``build/third``, 2026-12-21). The first
+second layout. They miss with 3.82 pF and 1.79 pF at tt (3.94 and 1.81 pF at
+ss, 3.68 and 1.78 pF at ff; run ``build/fourth``, 2026-12-21). The first
 layout gave 5.09 and 1.95 pF at tt.
 
 ``make loads`` splits each node by where its load comes from, with the
@@ -473,8 +478,8 @@ wiring capacitors of Magic's netlist of the array. Wiring to a net that the
 bench holds (a rail, VCM, VBP, the enables or the other node) loads the node
 in full. Coupling to a net that floats in an off unit (its Miller node CMILLER or a
 switch's inner node) is listed apart. The devices are the measured total less
-all wiring. The table below is of the second layout (``make loads``,
-2026-12-21).
+all wiring. The table below is of the second layout (``make loads`` after run
+``build/fourth``, 2026-12-21).
 
 .. include:: soa/loads.rst
 
@@ -491,11 +496,11 @@ wiring on VOUT, and 0.45 pF of devices and 0.25 pF of wiring on VG.
    * - VOUT, devices (with the Miller branches of the off units)
      - 1.4
      - 1.88
-     - 2.16
+     - 1.84
    * - VOUT, wiring to held and floating nets
      - 0.6
      - 3.21
-     - 2.03
+     - 1.98
    * - VG, devices
      - 0.45
      - 0.80
@@ -503,20 +508,20 @@ wiring on VOUT, and 0.45 pF of devices and 0.25 pF of wiring on VG.
    * - VG, wiring
      - 0.25
      - 1.15
-     - 1.02
+     - 0.99
 
-The second layout moved load from wiring to devices on VOUT. With the
-Miller gate between Cc and Rz, each off unit hangs its capacitor in series
-with CMILLER's own capacitance (the switch's diffusions and overlaps and
-about 20 fF of wiring) on VOUT, where the first layout hung the gate's
-diffusions and their wiring. CMILLER follows VOUT closely in an off unit, so
+The second layout cut the wiring on VOUT by a third. With the Miller switch
+between Cc and Rz, each off unit hangs its capacitor in series with
+CMILLER's own capacitance (the switch's diffusions and overlaps and a short
+column) on VOUT, where the first layout hung the gate's diffusions and their
+wiring. CMILLER follows VOUT closely in an off unit, so
 the branch loads VOUT with about CMILLER's own capacitance (review row R47). The second stage and its source carry
 1.62 pF of junctions and overlap. The devices on VOUT agree with a hand
 calculation from the drawn junction areas and perimeters of Magic's netlist
 and the kit's CJ, CJSW, CJSWG and CGDO at their reverse bias, plus each off
 unit's Miller capacitor (from its drawn sides and the kit's capacitance per
-area) in series with its CMILLER's wiring and diffusions (2.087 pF against
-2.163 pF, ``tests/test_loads.py``, which allows 15 percent; 1.950 against
+area) in series with its CMILLER's wiring and diffusions (1.760 pF against
+1.839 pF, ``tests/test_loads.py``, which allows 15 percent; 1.950 against
 1.882 pF on the first layout, whose Miller gate sat on VOUT). No hand calculation of VG
 is given, because an off pair's gate sees a channel that is neither on nor
 cleanly off.
@@ -631,7 +636,7 @@ changed, at ss, 1.08 V with 1, 8 and 31 units and VOUT at 0.4 and 0.53 V, and
 at ff, 1.08 and 1.32 V with one unit and VOUT at 0.15, 0.4 and 0.93 V. The
 attempts A to H have a Miller transmission gate of 4 x 4 um a side (8 x 4 um
 in H) between Cc and Rz, I and J a PMOS switch of 8 x 4 um, and all have the
-sources in fingers of 6 um.
+sources in fingers of 6 um. From K on, the switch has a cell of its own.
 
 .. list-table::
    :header-rows: 1
@@ -690,11 +695,18 @@ sources in fingers of 6 um.
        14 um
      - 60.6 degrees at Cc 20 um; 57.0 degrees at Cc 17 um and Rz 14 um
      - 4.24 and 1.82 pF
-   * - J. Chosen: as I with Cc 17.5 x 10 um and Rz 14 um (315 points and the
-       swing rows, run ``build/third``)
+   * - J. As I with Cc 17.5 x 10 um and Rz 14 um (315 points and the swing
+       rows, run ``build/third``)
      - 21.81 MHz (21.09 MHz least, at 1.2 V)
      - 57.8 degrees (57.8 at 1.2 V)
      - 4.20 and 1.82 pF
+   * - K. Chosen: as J with the switch in its own cell under the capacitor,
+       so that CMILLER is a short column (review row R47), then Cc 14 to
+       17.5 um wide at Rz 14 and 16 um swept, and Cc 16.5 x 10 um taken
+       (315 points and the swing rows, run ``build/fourth``)
+     - 22.78 MHz (22.00 MHz least, at 1.2 V); 20.8 to 30.5 MHz swept
+     - 57.2 degrees (57.1 at 1.2 V); 51.8 to 59.1 degrees swept
+     - 3.82 and 1.79 pF
 
 Attempts A to C show the shelf again: with Rz of 24 um and the gate's 5 kOhm
 at ss and 1.08 V, gm1 (Rz + R_gate - 1/gm2) is near 1, and the 8-unit
@@ -710,7 +722,9 @@ with one unit at ff leaves the 8-unit GBW at ss under 27 MHz. Attempts I and
 J take the transmission gate's NMOS half away: at 1.08 V it gave 3.9 of the
 gate's 154 uS, and at 1.32 V it took the resistance down and the GBW with it.
 The PMOS alone holds the GBW at ss within 7 percent over the supplies and
-takes 0.2 pF off VOUT. The GBW row stays open with 21.09 MHz least. The hand model below gives the same verdict:
+takes 0.2 pF off VOUT. Attempt K takes another 0.4 pF off VOUT by keeping
+CMILLER short, and the margin that this frees lets Cc shrink by 6 percent.
+The GBW row stays open with 22.00 MHz least. The hand model below gives the same verdict:
 40 MHz needs the off units' load near the plan's 2.7 pF and about twice the
 second stage's gm.
 
@@ -723,14 +737,14 @@ Loop gain
    Loop gain T of the extracted array in unity feedback into 1 pF at 1, 8 and
    31 units, at tt and 1.2 V (solid) and at ff and 1.2 V (dashed), where the
    phase margin is least, with each crossing marked, on the extracted bias
-   generator. Made by ``make bode VALUES=build/third/spec/values.csv`` after
-   the run ``build/third`` of the measured figures, on 2026-12-21.
+   generator. Made by ``make bode VALUES=build/fourth/spec/values.csv`` after
+   the run ``build/fourth`` of the measured figures, on 2026-12-21.
 
 ``make bode`` runs the loop bench at tt and 1.2 V for 1, 8 and 31 units with
 VOUT at VCM and draws the magnitude and phase of T. If you set ``VALUES`` to
 the ``spec/values.csv`` of a loop sweep or a sign-off run, it also draws the
 three unit counts at the corner and supply of that run's least phase margin,
-here ff and 1.2 V with one unit, at 57.8 degrees.
+here ff and 1.2 V with one unit, at 57.1 degrees.
 
 .. list-table:: Crossings of the plot
    :header-rows: 1
@@ -739,14 +753,14 @@ here ff and 1.2 V with one unit, at 57.8 degrees.
      - tt, 1.2 V
      - ff, 1.2 V
    * - 1
-     - 16.9 MHz, 62.5 degrees
-     - 20.1 MHz, 57.8 degrees
+     - 17.8 MHz, 61.9 degrees
+     - 21.2 MHz, 57.1 degrees
    * - 8
-     - 24.0 MHz, 101.8 degrees
-     - 30.8 MHz, 98.2 degrees
+     - 25.3 MHz, 101.0 degrees
+     - 32.3 MHz, 97.4 degrees
    * - 31
-     - 24.1 MHz, 108.8 degrees
-     - 31.1 MHz, 106.6 degrees
+     - 25.3 MHz, 108.0 degrees
+     - 32.7 MHz, 105.7 degrees
 
 With one unit the second pole lies near the crossing, so the margin is least
 there. More units move the second pole out with their gm2, and the nulling
@@ -802,12 +816,12 @@ within 30 % and the DC gain within 3 dB, so a factor of 2 fails either test.
      - Value
    * - gm1, input side of the pair (16 fingers)
      - 54.94 uS
-   * - Cc, 2.00 fF/um^2 x (17.5 um + 0.15 um) x (10 um + 0.15 um)
-     - 358.3 fF
+   * - Cc, 2.00 fF/um^2 x (16.5 um + 0.15 um) x (10 um + 0.15 um)
+     - 338.0 fF
    * - gm1/(2 pi Cc)
-     - 24.40 MHz
+     - 25.87 MHz
    * - loop.gbw_mhz, schematic / extracted
-     - 25.36 MHz / 24.00 MHz
+     - 26.91 MHz / 25.27 MHz
    * - gds of the pair's output side, of the load's output branch
      - 2.85 uS, 0.72 uS
    * - gm2, gds of the second stage, gds of its source
@@ -815,7 +829,7 @@ within 30 % and the DC gain within 3 dB, so a factor of 2 fails either test.
    * - gm1/(gds1 + gds_load) x gm2/(gds2 + gds_source)
      - 15.4 x 41.8, 56.18 dB
    * - loop.gain_db, schematic / extracted
-     - 56.14 dB / 56.14 dB
+     - 56.15 dB / 56.14 dB
 
 The DC gain agrees within 0.04 dB and the GBW within 4 percent on the
 schematic. On the first layout the GBW test missed (43.1 MHz on the
@@ -824,7 +838,7 @@ rode the shelf of review row R34, and it was kept as a listed miss. On the
 second layout both GBW tests pass, and they are no longer listed misses. The
 schematic figures are printed by ``python3 -m pytest -s
 tests/test_soa_hand.py``, and the extracted ones come from the run
-``build/third`` of the measured figures.
+``build/fourth`` of the measured figures.
 
 Hand model
 ----------
@@ -1034,17 +1048,17 @@ measured again before its numbers count.
 Open items
 ----------
 
-- The GBW row misses at every point (21.09 MHz least, at ss and 1.2 V). The
-  off units load the output with about 6 pF in unity feedback, and the
+- The GBW row misses at every point (22.00 MHz least, at ss and 1.2 V). The
+  off units load the output with about 5.6 pF in unity feedback, and the
   one-unit margin at ff sets Cc. The hand model needs the off units' load
   near the plan's 2.7 pF and about twice the second stage's gm. A faster
   unit also serves review row R28.
 - The off units' load misses the plan's budget (own stretch rows
-  offload_vout and offload_vg): 4.20 and 1.82 pF at tt against 2.0 and
-  0.7 pF. The unit is 72.0 x 45.6 um, not the half of the first that the plan
-  asked, because the Miller capacitor still sits beside the devices. Routing
-  ZERO away from CMILLER would take more of the Miller branches off VOUT
-  (review row R47).
+  offload_vout and offload_vg): 3.82 and 1.79 pF at tt against 2.0 and
+  0.7 pF. The unit is 72.0 x 41.9 um, not the half of the first that the plan
+  asked, because the Miller capacitor still sits beside the devices. About
+  0.55 pF of VOUT's coupling is the capacitor's own plate fringe, which sits
+  in each off unit's Miller branch.
 - The DC gain at the ends of the swing (own stretch row dc_gain_swing,
   37.6 dB least) and the current sharing between units under mismatch
   (review rows R48 and R49).
@@ -1054,5 +1068,5 @@ Open items
   between Cc and Rz, CMILLER floats in an off unit and needs a keeper.
 - The shorted-Miller entry on phase_margin runs only with ``--release``: a
   layout fault can't use the merged netlist, so its 279 runs read Magic's own
-  extraction at about 34 s each (3,804 fingers), about 2.6 CPU hours (review
+  extraction at about 34 s each (about 3,800 fingers), about 2.6 CPU hours (review
   row R9).
