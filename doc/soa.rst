@@ -673,8 +673,8 @@ sources in fingers of 6 um. From K on, the switch has a cell of its own.
      - 51.5 to 62.8 degrees least over the swing
      -
    * - F. First choice: as D with Cc 20 x 10 um and Rz 12 um (315 points
-       and the swing row, run ``build/second``), reviewed (review rows R45 to
-       R47)
+       and the swing row, run ``build/second``), the design that the
+       independent review worked through (review rows R45 to R51)
      - 21.98 MHz (16.25 MHz least, at 1.32 V)
      - 58.3 degrees
      - 4.45 and 1.83 pF
