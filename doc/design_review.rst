@@ -12,8 +12,12 @@ by reading the plan and the specification, without simulation.
 The layout primitives (guard ring, mirror, common-centroid pair, switch strip,
 MIM array and res_high_po array), the SOA unit and array and the bias
 generator are built so far. Rows S1 to S3 come from the review of the plan's
-second pass after the first SOA array, and the rows after them from an
-independent review of the bias generator's plan, made before its layout.
+second pass after the first SOA array, rows R38 to R44 from an
+independent review of the bias generator's plan, made before its layout, and
+rows R45 to R51 from an independent review of the array's second layout in
+its first drawing (attempt F of :doc:`soa`), with the extracted array. The
+final drawing (attempt K) changed the Miller switch on those findings and was
+not put through a second independent review.
 For every other part the table names the specification row or the planned
 test that will cover the finding, and marks it not built yet. A row
 is named by configuration, check and row, so ``integrator1:spec:phase_margin``
