@@ -99,7 +99,8 @@ class SoaUnit:
         if self.strip.circuit().ports != STRIP_PORTS:
             raise refusal(self.name, "strip", self.strip.name, "must have the ports of the SOA unit's strip")
         if self.miller.circuit().ports != MILLER_PORTS:
-            raise refusal(self.name, "miller", self.miller.name, "must have the ports of the SOA unit's Miller switch")
+            raise refusal(self.name, "miller", self.miller.name,
+                          "must have the ports of the SOA unit's Miller switch")
         check_fingers(self.name, "stage2", self.stage2, N)
 
         # Miller capacitor and nulling resistor

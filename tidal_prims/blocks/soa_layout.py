@@ -240,6 +240,7 @@ def draw_unit(unit, tied=None):
                               ("stage2", stage2, stage2_x, pair_y + stage2_dy)):
         parts[name] = Part(Box(x, y, x + drawn.bbox().width, y + drawn.bbox().height),
                            canvas.paste(drawn, db.Trans(x, y)))
+
     # Place the Miller switch above the buses, and the capacitor above it, so that CMILLER stays short
     bus_top = parts["strip"].track("EN").y2 + BUS_START + sum(width + space for _, width, space in BUSES)
     miller_y = bus_top + GAP
