@@ -166,7 +166,11 @@ Findings
        against 24 min 42 s before the loop bench under heavier load. With the
        bias generator in every bench, a loop run takes about 4.8 s (median of
        the 306 runs in CI on 2026-12-21, with other simulations running), and
-       pytest runs on two workers (9 min 44 s in that run).
+       pytest runs on two workers (9 min 44 s in that run). With the array's
+       second layout (3,868 fingers) a whole ``.ci/run`` on a fresh clone on
+       two cores took 31 min 37 s (2026-12-21, at commit d511d61): pytest
+       4 min 43 s, the integrator's spec check 783 s and its faults check
+       721 s, against 61 min 25 s with the first layout's 6,556 fingers.
    * - R10
      - VBP is referenced to VDDB while the unit sources sit on VDDA. A 7 mV
        drop on VDDA with 31 units on costs about 8 percent of the unit

@@ -106,11 +106,12 @@ Each patch begins with lines that say it is a deliberate test bug.
 ``signoff`` simulates a project's own netlist only where it matches the
 schematic, so the two spec entries of the shorted Miller capacitor build with
 ``tests/faults/miller_shorted_build.sh``, which points the fault's copy at
-Magic's extraction of the patched layout (about 25 s a loop run, against 2 s
-on the merged netlist). The dc_gain entry takes 27 such runs, and the faults
-check also runs the clean loop rows again on one core, 16.5 minutes in all in
-CI. The phase_margin entry would take 279 runs, about 2 CPU hours, so it is
-marked ``release = true`` and listed in ``signoff/pending``.
+Magic's extraction of the patched layout (about 34 s a loop run on the
+array's second layout, against 3 s on the merged netlist). The dc_gain entry
+takes 27 such runs, and the faults check with both entries took 721 s on two
+cores in CI on 2026-12-21. The phase_margin entry would take 279 runs, about
+2.6 CPU hours, so it is marked ``release = true`` and listed in
+``signoff/pending``.
 
 The bias generator without its start-up branch is planted by a test, not by
 a ``[[fault]]`` entry. ``tests/test_bias.py`` applies
@@ -160,13 +161,15 @@ of 54 items, rebuilt 18 of 18, spec 2 of 2 (``cap_array_ratio`` and the
 corners), and both planted faults were caught.
 
 The run of ``signoff run signoff/integrator1.toml`` in CI on 2026-12-21, on
-two cores, passed drc, lvs, pex and lef of ``soa_unit``, ``soa_array`` and
-``bias_gen``, and met ``dc_gain``, ``phase_margin``, ``array_off_current`` and
-the own row ``bias_start_held`` at every corner and supply, with the
-specification's stretch row ``bias_start`` met as well. Its spec check took
-1217 s, with other simulations running on the machine. The ``gbw`` row and
-every row of the block's other parts stay open (``doc/soa.rst``), and
-``scripts/spread.py`` printed a spread of 1.73 after it.
+two cores and the array's second layout (commit d511d61), passed drc, lvs,
+pex and lef of ``soa_unit``, ``soa_array`` and ``bias_gen``, and met
+``dc_gain``, ``phase_margin``, ``array_off_current`` and the own row
+``bias_start_held`` at every corner and supply, with the stretch rows
+``bias_start`` and ``phase_margin_swing`` met as well. Its spec check took
+783 s and its faults check 721 s, and the whole ``.ci/run`` 31 min 37 s. The
+``gbw`` row (22.00 MHz least) and every row of the block's other parts stay
+open (``doc/soa.rst``), and ``scripts/spread.py`` printed a spread of 1.53
+after it.
 
 The cell areas from the run of the primitives are these.
 
