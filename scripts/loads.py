@@ -93,6 +93,8 @@ def capacitors(path):
             raise LoadError(f"{path}: line {index}: {line.strip()!r} is not a MIM capacitor with w and l")
         found.append((match.group(1), match.group(2), number(values["w"], f"{path}: line {index}"),
                       number(values["l"], f"{path}: line {index}")))
+    if not found:
+        raise LoadError(f"{path}: no cap_mim_m3_1 capacitor, where each unit has its Miller capacitor")
     return found
 
 

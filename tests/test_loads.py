@@ -155,3 +155,10 @@ def test_capacitor_without_its_sides_is_refused(tmp_path):
 def test_missing_netlist_of_capacitors_is_refused(tmp_path):
     with pytest.raises(loads.LoadError):
         loads.capacitors(tmp_path / "none.spice")
+
+
+def test_netlist_without_capacitors_is_refused(tmp_path):
+    path = tmp_path / "none.spice"
+    path.write_text("X1 VOUT g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 ad=1 as=1 pd=4 ps=4\n")
+    with pytest.raises(loads.LoadError, match="no cap_mim_m3_1"):
+        loads.capacitors(path)

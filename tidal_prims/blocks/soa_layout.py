@@ -54,6 +54,15 @@ class Part:
         return self.pins[net][0][1]
 
 
+def bus_rows(start):
+    """Bottom and top of every bus, laid upwards from start."""
+    rows, y = {}, start
+    for net, width, space in BUSES:
+        rows[net] = (y, y + width)
+        y += width + space
+    return rows
+
+
 def span(box, margin=RISER_WIDTH // 2):
     """Range of riser centres that keep a via inside a track or bus."""
     return box.x1 + margin, box.x2 - margin
@@ -242,8 +251,8 @@ def draw_unit(unit, tied=None):
                            canvas.paste(drawn, db.Trans(x, y)))
 
     # Place the Miller switch above the buses, and the capacitor above it, so that CMILLER stays short
-    bus_top = parts["strip"].track("EN").y2 + BUS_START + sum(width + space for _, width, space in BUSES)
-    miller_y = bus_top + GAP
+    band = bus_rows(parts["strip"].track("EN").y2 + BUS_START)
+    miller_y = max(high for _, high in band.values()) + GAP
     parts["miller"] = Part(Box(capm_x, miller_y, capm_x + miller.bbox().width, miller_y + miller.bbox().height),
                            canvas.paste(miller, db.Trans(capm_x, miller_y)))
     capm_y = max(pair_y + lowest + enclosure, parts["miller"].box.y2 + GAP + RISER_LEAST)
@@ -264,10 +273,7 @@ def draw_unit(unit, tied=None):
     canvas.via(head_x, middle(stage1), "met1", "met2")
 
     # Lay the buses across the unit above the strip's enable tracks
-    buses, y = {}, track("strip", "EN").y2 + BUS_START
-    for net, width, space in BUSES:
-        buses[net] = canvas.rect("met4", Box(0, y, right, y + width))
-        y += width + space
+    buses = {net: canvas.rect("met4", Box(0, low, right, high)) for net, (low, high) in band.items()}
 
     # Route the columns, the most constrained first
     stop = lambda box, layer="met2": (middle(box), layer, span(box))
