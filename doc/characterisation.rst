@@ -33,12 +33,12 @@ and ``cap_array_ratio_mc``) are printed and gate nothing.
      - met
    * - switch_ron_p
      - 5 kOhm
-     - 3.81 kOhm at ss
-     - met
+     - 3.81 kOhm at ss and 1.08 V, stand-in level
+     - met at the stand-in levels
    * - switch_ron_pass
      - 30 kOhm
-     - 27.9 kOhm at ff and 1.08 V
-     - met
+     - 27.9 kOhm at ff and 1.08 V, stand-in level
+     - met at the stand-in levels
    * - switch_off_pass
      - 1 nA
      - 0.319 nA at ff and 1.08 V
@@ -56,9 +56,12 @@ The figures come from ``signoff run signoff/prims.toml`` on 2026-12-20, after
 the switch strip, the MIM array and the resistor array were merged. The pass
 switch's two rows run at 1.08, 1.2 and 1.32 V at every corner since a review
 found its worst point at ff and 1.08 V (review row R25), and their figures come
-from ``signoff run signoff/prims.toml --only spec`` of the same day. Each
-section below gives a first-order estimate beside the measured figure, so that
-you can tell a real miss from a broken bench.
+from ``signoff run signoff/prims.toml --only spec`` of the same day. The
+switch rows are taken at the stand-in levels of "Models and levels" below, not
+at the levels of the drawn SOA unit and bias generator, and "The drawn strip"
+says where they do not hold. Each section below gives a first-order estimate
+beside the measured figure, so that you can tell a real miss from a broken
+bench.
 
 You run every row, on the extracted netlists, with::
 
@@ -251,7 +254,7 @@ The drawn strip
 ~~~~~~~~~~~~~~~
 
 ``benches/switch.sp`` holds one ``strip_soa_unit`` in the on state and one in
-the off state, at the levels above, and prints:
+the off state, at the stand-in levels above, and prints:
 
 - ``ron_pass_kohm``, the pass switch from VBP to PGATE, unit on;
 - ``ron_p_kohm``, the Miller PMOS from STAGE1 to CMILLER, unit on;
@@ -260,7 +263,7 @@ the off state, at the levels above, and prints:
   pull-up.
 
 ``signoff sim signoff/prims.toml switch --corner CORNER`` printed, on the
-extracted strip:
+extracted strip, at tt and 1.2 V, ss and 1.08 V and ff and 1.32 V:
 
 =================== ========== ========== ========== ==========
 Row                 tt         ss         ff         Limit
@@ -272,15 +275,33 @@ switch_off_pass     0.014 nA   0.0020 nA  0.318 nA   1 nA
 =================== ========== ========== ========== ==========
 
 The same runs with ``--schematic`` gave the same figures to the digits shown.
-All four rows are met. For the array, 31 units leak 9.9 nA through their open
-pass switches at ff and 1.32 V, inside the budget's line of 0.03 uA.
+All four rows are met at the stand-in levels. ``switch_ron_pass`` and
+``switch_off_pass`` also run at 1.08 and 1.32 V at every corner, where the pass
+switch's worst is 27.9 kOhm at ff and 1.08 V. ``switch_ron_p`` runs only at the
+three points of the table, so at ss only at 1.08 V. For the array, 31 units
+leak 9.9 nA through their open pass switches at ff and 1.32 V, inside the
+budget's line of 0.03 uA.
+
+These figures do not hold at the levels of the drawn unit and generator, where
+no bench of this library runs the strip yet:
+
+- ``bias_gen`` puts VBP higher than the stand-in diode at most corners and
+  supplies, nearer mid-supply, where both pass devices are weak. There the
+  pass switch fails the 30 kOhm of ``switch_ron_pass`` at most points, tt at
+  1.2 V among them. The SOA unit's own ``soa_strip`` has the same pass
+  devices.
+- The Miller PMOS's n-well sits at VDDA and its source at STAGE1, so its
+  resistance rises with VDDA. At ss and 1.32 V it fails the 5 kOhm of
+  ``switch_ron_p`` at the stand-in level of STAGE1.
 
 The limits are written in the ``about`` of each row. The pass switch's 30 kOhm
 with the 0.11 pF of PMOS gate that 71 fC at 0.65 V implies is a 3.3 ns time
-constant, and PGATE settles to 0.1 % within 23 ns, under 5 % of the 500 ns wake
-limit. The Miller switch's 5 kOhm is half of a nulling resistor of 8/gm2 at
-gm2 = 0.8 mS. The pull-down's 5 kOhm is about twice what four 0.42 um fingers
-give at ss.
+constant, and a switch at that limit lets PGATE settle to 0.1 % within 23 ns,
+under 5 % of the 500 ns wake limit. At the VBP of ``bias_gen`` the pass switch
+is over the limit at most points, so the 23 ns does not hold there, and the
+wake row, once built, judges PGATE's settling as part of the wake. The Miller
+switch's 5 kOhm is half of a nulling resistor of 8/gm2 at gm2 = 0.8 mS. The
+pull-down's 5 kOhm is about twice what four 0.42 um fingers give at ss.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
@@ -340,19 +361,23 @@ Findings for the SOA unit
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss and 1.08 V the nodes near mid-supply are hard to switch with LVT
-devices. STAGE1 sits at 0.61 V there, where an NMOS with its gate at VDDA
-gives 222 kOhm for 24 um, and a PMOS with its gate at VSS 3.8 kOhm. A VBP pass
-switch of PMOS alone, as R1's wording suggests, would not pass the bias line at
-ss, where it sits at 0.35 V (696 MOhm for four 0.42 um fingers).
+devices. STAGE1's stand-in level is 0.61 V there, where an NMOS with its gate
+at VDDA gives 222 kOhm for 24 um, and a PMOS with its gate at VSS 3.8 kOhm. A
+VBP pass switch of PMOS alone, as R1's wording suggests, would not pass the
+bias line at ss, where its stand-in level is 0.35 V (696 MOhm for four 0.42 um
+fingers).
 
-The SOA unit now draws its own strip, ``soa_strip``, which keeps these
-switches and replaces the Miller switch by a transmission gate on VOUT (see
-the user guide of the SOA unit and array).
+The SOA unit draws its own strip, ``soa_strip``, which keeps the pass switch,
+the pull-up and the pull-downs. Its Miller switch is a PMOS of 8 x 4 um in a
+cell of its own, ``soa_miller``, between the Miller capacitor and the nulling
+resistor (see the user guide of the SOA unit and array).
 
-The quarter-width fault of review row R7 takes the pass switch from 21.6 kOhm
-to about four times that. With 0.11 pF on PGATE that is a time constant of
-about 10 ns, so the fault is unlikely to fail the 500 ns wake row on this term
-alone, as R7 foresaw.
+At the stand-in levels the quarter-width fault of review row R7 takes the pass
+switch from 21.6 kOhm (ff, 1.32 V) to about four times that. With 0.11 pF on
+PGATE that is a time constant of about 10 ns, so the fault is unlikely to fail
+the 500 ns wake row on this term alone, as R7 foresaw. At the VBP of
+``bias_gen`` the switch starts higher, so this term is longer there; the wake
+bench, not built yet, will measure it.
 
 Binary MIM array
 ----------------

@@ -131,9 +131,10 @@ Findings
      - ``tests/test_strip.py::test_bad_switch_is_refused`` and
        ``test_smallest_switch_is_drawn`` hold every switch at four or more
        fingers of 0.42 um or wider. The quarter-width fault entry on
-       ``integrator1:spec:wake`` is not built yet. The strip's figures put the
-       quarter-width pass switch near 86 kOhm, about 10 ns with the VBP load,
-       so it will probably not fail the 500 ns wake row alone.
+       ``integrator1:spec:wake`` is not built yet. The strip's figures at the
+       stand-in levels put the quarter-width pass switch near 86 kOhm, about
+       10 ns with the VBP load, so it will probably not fail the 500 ns wake
+       row alone. At the VBP of bias_gen it starts higher (R52).
    * - R8
      - When all 31 units wake they dump 0.5 to 2.2 pC on VBP, which would
        take 100 to 440 pF to hold within 5 mV. A lossy-integrator testbench
@@ -306,7 +307,7 @@ Findings
      - The pass switch of ``strip_soa_unit`` is an NMOS on EN (L 0.35 um) in
        parallel with a PMOS on ENB (L 1 um, because its source side is pulled
        to VDDA while the unit is off). It measured 10.5 to 27.9 kOhm over the
-       corners and supplies (R25).
+       corners and supplies at the stand-in levels (R25, R52).
      - The stretch row ``switch_ron_pass`` of ``signoff/prims.toml`` (at most
        30 kOhm) on the extracted strip at tt, ss and ff, and
        ``switch_off_pass`` for its off current.
@@ -360,9 +361,8 @@ Findings
        2026-12-20, single-device ngspice runs.
      - minor
      - ``switch_ron_pass`` and ``switch_off_pass`` run at 1.08, 1.2 and 1.32 V
-       at every corner. The pass switch is measured again at the SOA unit's
-       own VBP once the tail is drawn, and its worst value goes into the
-       wake budget.
+       at every corner. The pass switch at the SOA unit's own VBP is left to
+       the wake row, not built yet (R52).
      - ``signoff run signoff/prims.toml --only spec`` (2026-12-20): 27.9 kOhm
        and 0.319 nA at ff and 1.08 V, both met.
    * - R26
@@ -784,3 +784,10 @@ Findings
      - minor
      - Carried into the wake budget of the integrator.
      - ``benches/kick.sp`` and ``integrator1:spec:wake``. Not built yet.
+   * - R52
+     - ``switch_ron_pass`` and ``switch_ron_p`` run only at stand-in levels.
+       At bias_gen's VBP the pass switch exceeds 30 kOhm at most points; the
+       Miller PMOS exceeds 5 kOhm at ss and 1.32 V.
+     - minor
+     - Documents narrowed.
+     - ``integrator1:spec:wake``. Not built yet.

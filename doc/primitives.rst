@@ -409,22 +409,29 @@ size are in the characterisation section for the strip.
      - EN
      - PGATE, VBP
      - 0.42 um x 4, 0.35 um
-     - At ss and 1.08 V the bias line sits at 0.35 V, where any PMOS with its
-       gate at VSS is off, and this NMOS passes it with 10.5 kOhm. Together
-       with PASS_P it stays at or under 21.6 kOhm at every corner, inside the
-       30 kOhm that the wake budget allows, so it is drawn at the smallest size,
-       which also gives the smallest kick. Off, with both terminals 0.35 V or
-       more above its gate, it passes only picoamperes, so L stays at 0.35 um.
+     - The switch was sized at the characterisation's stand-in levels of the
+       bias line (a tail-like diode), not at the VBP of ``bias_gen``. At ss
+       and 1.08 V the stand-in sits at 0.35 V, where any PMOS with its gate at
+       VSS is off, and this NMOS passes it with 10.5 kOhm. At the stand-in
+       levels the pair with PASS_P measured 10.5 to 27.9 kOhm over the
+       corners and supplies, inside the 30 kOhm of its own row, so it is drawn
+       at the smallest size, which also gives the smallest kick. ``bias_gen``
+       puts VBP higher than the stand-in, nearer mid-supply, where both
+       devices are weak, and there the pair fails that 30 kOhm at most
+       corners and supplies, tt at 1.2 V among them. Off, with both terminals
+       0.35 V or more above its gate, it passes only picoamperes, so L stays
+       at 0.35 um.
    * - PASS_P
      - pfet
      - ENB
      - PGATE, VBP
      - 0.42 um x 4, 1 um
-     - At ff the bias line rises to 0.76 V, where PASS_N alone gives 61 kOhm,
-       and this PMOS brings the pair to 21.6 kOhm. While the unit is off PGATE
-       is at VDDA, so L is 1 um (R1). It then leaks 0.32 nA at ff against
-       101 nA at 0.35 um. Fingers of 1 um would leak 0.82 nA, close to the
-       1 nA that the off-current budget gives the pass switch.
+     - At ff and 1.32 V the stand-in level of the bias line rises to 0.76 V,
+       where PASS_N alone gives 61 kOhm, and this PMOS brings the pair to
+       21.6 kOhm. While the unit is off PGATE is at VDDA, so L is 1 um (R1).
+       It then leaks 0.32 nA at ff against 101 nA at 0.35 um. Fingers of 1 um
+       would leak 0.82 nA, close to the 1 nA that the off-current budget gives
+       the pass switch.
    * - PULL_UP
      - pfet
      - EN
@@ -457,12 +464,16 @@ size are in the characterisation section for the strip.
      - CMILLER, STAGE1
      - 3 um x 8, 0.35 um
      - Sits on the STAGE1 side of the Miller capacitor, whose level (0.55 to
-       0.61 V) does not swing with VOUT, so its resistance is fixed at each
-       corner and adds to the nulling resistor of about 10 kOhm (8/gm2 at
-       0.8 mS). 24 um keeps it between 1.8 and 3.8 kOhm. An NMOS of the same
-       size gives 222 kOhm at ss, and adding one as a transmission gate would
-       lower only tt and ff and put as much gate again on STAGE1. While the
-       unit is off there is no DC path through it, so L stays at 0.35 um.
+       0.61 V at the stand-in levels) does not swing with VOUT, and adds to
+       the nulling resistor of about 10 kOhm (8/gm2 at 0.8 mS). 24 um keeps
+       it between 1.8 and 3.8 kOhm at tt and 1.2 V, ss and 1.08 V and ff and
+       1.32 V, the only points where its row runs. Its n-well sits at VDDA
+       and its source at STAGE1, so its threshold and its resistance rise with
+       VDDA, and at ss and 1.32 V it fails the 5 kOhm of its own row. An
+       NMOS of the same size gives 222 kOhm at ss, and adding one as a
+       transmission gate would lower only tt and ff and put as much gate again
+       on STAGE1. While the unit is off there is no DC path through it, so L
+       stays at 0.35 um.
        CMILLER takes the inner contacts, because that node floats in an off
        unit and hangs the Miller capacitor on VOUT through its own capacitance.
 

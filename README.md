@@ -2,7 +2,7 @@
 
 tidal-prims is a Python library of SKY130 layout primitives for reconfigurable continuous-time delta-sigma modulators. You describe a primitive once, as a frozen dataclass, and get its SPICE netlist, GDS layout and LEF abstract from that one description. The netlist and the drawing take the same field values, so LVS proves that the layout holds exactly the devices and connections that the circuit declares.
 
-The library holds six primitives: the guard ring, the current mirror with dummies, the common-centroid pair, the power-down switch strip, the binary MIM capacitor array and the binary res_high_po array. `tidal-prims method` and `tidal-prims sizing` carry out the design methodology, from the mode table to the first integrator's array sizes (`method/ntf.toml`, `sizing/integrator1.toml`). The first block, the switchable op-amp unit and its 5-bit array, is drawn and sized in its second layout, and meets every row of its loop bench but the GBW (22.00 MHz least against 40 MHz), which the off units' load on the array's output still holds down. The constant-gm bias generator that feeds the array's VBP is drawn too, and every bench of the array runs on its extraction. `signoff/pending` lists every part and specification row that is not built or not met yet.
+The library holds six primitives: the guard ring, the current mirror with dummies, the common-centroid pair, the power-down switch strip, the binary MIM capacitor array and the binary res_high_po array. `tidal-prims method` and `tidal-prims sizing` carry out the design methodology, from the mode table to the first integrator's array sizes (`method/ntf.toml`, `sizing/integrator1.toml`). The first block, the switchable op-amp unit and its 5-bit array, is drawn and sized in its second layout, and meets every row of its loop bench but the GBW (22.00 MHz least against 40 MHz), which the off units' load on the array's output still holds down. The constant-gm bias generator that feeds the array's VBP is drawn too, and every bench of the array runs on its extraction. `signoff/pending` lists every part and specification row that is not built or not met yet. Of the hand-over views only LEF is built: the xschem symbols, the Verilog-A model of the integrator and its datasheet are not built yet, and stand in that list as `plan:view` rows.
 
 ## Set-up
 
