@@ -282,17 +282,17 @@ three points of the table, so at ss only at 1.08 V. For the array, 31 units
 leak 9.9 nA through their open pass switches at ff and 1.32 V, inside the
 budget's line of 0.03 uA.
 
-These figures do not hold at the levels of the drawn unit and generator, where
-no bench of this library runs the strip yet:
+These figures hold only at the stand-in levels and at the points where each
+row runs. No bench of this library measures the switches at the levels of the
+drawn unit and generator yet.
 
-- ``bias_gen`` puts VBP higher than the stand-in diode at most corners and
-  supplies, nearer mid-supply, where both pass devices are weak. There the
-  pass switch fails the 30 kOhm of ``switch_ron_pass`` at most points, tt at
-  1.2 V among them. The SOA unit's own ``soa_strip`` has the same pass
-  devices.
-- The Miller PMOS's n-well sits at VDDA and its source at STAGE1, so its
-  resistance rises with VDDA. At ss and 1.32 V it fails the 5 kOhm of
-  ``switch_ron_p`` at the stand-in level of STAGE1.
+- ``bias_gen`` puts VBP higher than the stand-in diode, nearer mid-supply,
+  where both pass devices are weak. There the pass switch fails the 30 kOhm of
+  ``switch_ron_pass`` at most corners and supplies, tt at 1.2 V among them.
+  The SOA unit's own ``soa_strip`` has the same pass devices.
+- The n-well of the strip's Miller PMOS sits at VDDA and its source at
+  STAGE1, so its resistance rises with VDDA. At ss and 1.32 V it fails the
+  5 kOhm of ``switch_ron_p``, even at the stand-in level of STAGE1.
 
 The limits are written in the ``about`` of each row. The pass switch's 30 kOhm
 with the 0.11 pF of PMOS gate that 71 fC at 0.65 V implies is a 3.3 ns time
