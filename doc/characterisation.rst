@@ -297,9 +297,9 @@ drawn unit and generator yet.
 The limits are written in the ``about`` of each row. The pass switch's 30 kOhm
 with the 0.11 pF of PMOS gate that 71 fC at 0.65 V implies is a 3.3 ns time
 constant, and a switch at that limit lets PGATE settle to 0.1 % within 23 ns,
-under 5 % of the 500 ns wake limit. At the VBP of ``bias_gen`` the pass switch
-is over the limit at most points, so the 23 ns does not hold there, and the
-wake row, once built, judges PGATE's settling as part of the wake. The Miller
+under 5 % of the 500 ns wake limit. By the list above the 23 ns does not hold
+at the VBP of ``bias_gen``; the wake row, once built, judges PGATE's settling
+as part of the wake. The Miller
 switch's 5 kOhm is half of a nulling resistor of 8/gm2 at gm2 = 0.8 mS. The
 pull-down's 5 kOhm is about twice what four 0.42 um fingers give at ss.
 

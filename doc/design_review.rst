@@ -785,9 +785,9 @@ Findings
      - Carried into the wake budget of the integrator.
      - ``benches/kick.sp`` and ``integrator1:spec:wake``. Not built yet.
    * - R52
-     - ``switch_ron_pass`` and ``switch_ron_p`` run only at stand-in levels.
-       At bias_gen's VBP the pass switch exceeds 30 kOhm at most points; the
-       Miller PMOS exceeds 5 kOhm at ss and 1.32 V.
+     - The strip's resistance rows use stand-in levels. At bias_gen's VBP
+       the pass switch mostly exceeds 30 kOhm; the Miller PMOS exceeds
+       5 kOhm at ss, 1.32 V.
      - minor
      - Documents narrowed.
-     - ``integrator1:spec:wake``. Not built yet.
+     - Pass switch: ``integrator1:spec:wake``, not built. Miller PMOS: none.

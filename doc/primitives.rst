@@ -412,9 +412,9 @@ size are in the characterisation section for the strip.
      - The switch was sized at the characterisation's stand-in levels of the
        bias line (a tail-like diode), not at the VBP of ``bias_gen``. At ss
        and 1.08 V the stand-in sits at 0.35 V, where any PMOS with its gate at
-       VSS is off, and this NMOS passes it with 10.5 kOhm. At the stand-in
-       levels the pair with PASS_P measured 10.5 to 27.9 kOhm over the
-       corners and supplies, inside the 30 kOhm of its own row, so it is drawn
+       VSS is off, and this NMOS passes it with 10.5 kOhm. There the pair
+       with PASS_P measured 10.5 to 27.9 kOhm over the corners and supplies,
+       inside the 30 kOhm of its own row, so it is drawn
        at the smallest size, which also gives the smallest kick. ``bias_gen``
        puts VBP higher than the stand-in, nearer mid-supply, where both
        devices are weak, and there the pair fails that 30 kOhm at most
